@@ -1,0 +1,54 @@
+* Nutrad -- hand-over bench: buffer and bias in unity gain, DC sweep of the input
+* The buffer (INN tied to VOUT) drives 5 pF || 1 MOhm; its input comes from a source through
+* 10 kOhm (the string's order of impedance is far higher, but at DC no current flows).
+* Sweeps VIN from 0.05 V to VDD - 0.05 V in 5 mV steps and prints, over the range where pair 2
+* carries current (switch current above 5 % of the tail):
+*   vbs_rev_min_mv : least well-to-source voltage of pair 2 (reverse > 0; DR4)
+* and over the whole range:
+*   vsd_tail1_min_mv : least source-drain voltage of pair 1's tail (DR4)
+*   vos_span_mv      : spread of VOUT - VIN over 0.05 V .. 1.0 V (systematic offset step)
+*   vin_half_v       : input level where the switch carries half the tail (hand-over centre)
+.include $ROOT/spice/buffer.sp
+.param vlo=0.05
+vdd  vdd 0 {vdd}
+ven  en 0 {vdd}
+vcl  clamp 0 0
+vin  vsrc 0 0.5
+rin  vsrc inp 10k
+ibias vdd ibias {ibias}
+xbias vdd 0 ibias en clamp vout off offb nb pb vcn vsw bias
+xbuf  vdd 0 inp vout vout off offb nb pb vcn vsw buffer
+cl   vout 0 5p
+rl   vout 0 1meg
+.control
+op
+let vtop = v(vdd) - 0.05
+set vtops = "$&vtop"
+save all
+dc vin 0.05 $vtops 0.005
+let vin = v(inp)
+let vsdt = v(vdd) - v(xbuf.xin.s1)
+let vbsp = v(inp) - v(xbuf.xin.s2)
+let vbsn = v(vout) - v(xbuf.xin.s2)
+let vswd = v(xbuf.xin.swd)
+let swmax = vecmax(vswd)
+let act = vswd gt (swmax - 0.08)
+let vbsa = vbsp*act + 10*(1-act)
+let vbsb = vbsn*act + 10*(1-act)
+let vbsmin = 1000*(vecmin(vbsa) lt vecmin(vbsb) ? vecmin(vbsa) : vecmin(vbsb))
+echo "vbs_rev_min_mv = $&vbsmin"
+let vsdmin = 1000*vecmin(vsdt)
+echo "vsd_tail1_min_mv = $&vsdmin"
+let vos = v(vout) - v(inp)
+let inr = v(inp) le 1.0
+let vosa = vos*inr - 10*(1-inr)
+let vosb = vos*inr + 10*(1-inr)
+let span = 1000*(vecmax(vosa) - vecmin(vosb))
+echo "vos_span_mv = $&span"
+meas dc vin_pair2_v find vin when vswd=swmax-0.08 cross=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata handover_op.dat vsdt vbsp vos vswd v(xbuf.xin.g2) v(xbuf.xin.wr) v(xbuf.xin.x) v(xbuf.f1) v(xbuf.f2) v(xbuf.o1) v(vsw) v(vcn) v(nb) v(pb) v(xbuf.xin.s1) v(xbuf.xin.s2) v(xbuf.xfold.ol)
+.endc
+.end
