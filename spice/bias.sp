@@ -34,7 +34,7 @@ XMSPD  VSW EN VDD VDD      sg13_lv_pmos w=1u l=0.5u ng=1   $ off: VSW to VDD
 * --- and pair 1's drains keep ~0.1 V at 0.05 V in.
 XMPB1  VCN PB VDD VDD      sg13_lv_pmos w=2u l=10u ng=1    $ 0.1 uA (half of the 4/10 diode)
 XRCN   VCN vcnd VSS rhigh w=0.5u l=47u b=9                 $ 1.4 MOhm (1020 squares, folded in 10 legs)
-XMNCD  vcnd vcnd VSS VSS   sg13_lv_nmos w=0.6u l=6u ng=1   $ cascodes' L and density: 0.1 uA on 0.1 sq = 0.7 uA on MC's 0.67 sq
+XMNCD  vcnd vcnd VSS VSS   sg13_lv_nmos w=2.4u l=6u ng=1   $ cascodes' L and density: 0.1 uA on 0.4 sq = 0.7 uA on MC's 2.7 sq
 XMCNPD VCN enb VSS VSS     sg13_lv_nmos w=1u l=0.5u ng=1   $ off: VCN to VSS
 * --- logic on VDD: enb = not EN; clb = not CLAMP; OFF = not (EN and clb); OFFB = not OFF
 XMIE1  enb EN VDD VDD      sg13_lv_pmos w=1u l=0.5u ng=1   $ L = 0.5 um: leakage at fast

@@ -20,8 +20,8 @@
 .subckt buf_fold VDD VSS F1 F2 O1 NB VCN
 XMS1  F1 NB VSS VSS   sg13_lv_nmos w=16u l=10u ng=2  $ 0.8 uA (4 x bias diode 4/10); 160 um2 for matching (DR2)
 XMS2  F2 NB VSS VSS   sg13_lv_nmos w=16u l=10u ng=2  $ matched to MS1
-XMC1  O1 VCN F1 VSS   sg13_lv_nmos w=4u l=6u ng=1    $ cascode, 0.2..0.7 uA; L = 6 um: little DIBL, so F1 = F2 although O1 != OL
-XMC2  ol VCN F2 VSS   sg13_lv_nmos w=4u l=6u ng=1    $ matched to MC1
+XMC1  O1 VCN F1 VSS   sg13_lv_nmos w=16u l=6u ng=2   $ cascode, 0.2..0.7 uA; L = 6 um: little DIBL, so F1 = F2 although O1 != OL
+XMC2  ol VCN F2 VSS   sg13_lv_nmos w=16u l=6u ng=2   $ matched to MC1
 XMPL1 O1 ol VDD VDD   sg13_lv_pmos w=20u l=8u ng=2   $ mirror load, 0.2..0.7 uA; 160 um2 for matching (DR2)
 XMPL2 ol ol VDD VDD   sg13_lv_pmos w=20u l=8u ng=2   $ diode side, matched to MPL1
 .ends buf_fold

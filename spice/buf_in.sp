@@ -37,11 +37,11 @@ XMN1  p2d swd VSS VSS sg13_lv_nmos w=2u l=10u ng=1   $ 0.1 uA into the PMOS diod
 XMN2  G2 swd VSS VSS  sg13_lv_nmos w=2u l=10u ng=1   $ replica sink, 0.1 uA = 1 unit
 XMN3  x swd VSS VSS   sg13_lv_nmos w=1u l=10u ng=1   $ level-shifter sink, 0.05 uA
 XMP0  p2d p2d VDD VDD sg13_lv_pmos w=2u l=10u ng=1   $ PMOS diode, 0.1 uA
-XMP1  s2 p2d VDD VDD  sg13_lv_pmos w=26u l=10u ng=13 $ 13 units = 1.3 uA into S2 (pair 2 + replica + MB)
+XMP1  s2 p2d VDD VDD  sg13_lv_pmos w=28u l=10u ng=14 $ 14 units = 1.4 uA into S2 (pair 2 + replica + MB)
 XMP2  WR p2d VDD VDD  sg13_lv_pmos w=1u l=10u ng=1   $ 0.05 uA through MA
 * --- pair 2: bulk-driven, each device in its own n-well (well = input)
-XM2P  F1 G2 s2 INP    sg13_lv_pmos w=46u l=2u ng=4   $ 0.575 uA, 92 um2 (>= 80 um2, DR2 offset budget)
-XM2N  F2 G2 s2 INN    sg13_lv_pmos w=46u l=2u ng=4   $ matched to M2P
+XM2P  F1 G2 s2 INP    sg13_lv_pmos w=50u l=2u ng=5   $ 0.625 uA, 100 um2 (>= 80 um2, DR2 offset budget)
+XM2N  F2 G2 s2 INN    sg13_lv_pmos w=50u l=2u ng=5   $ matched to M2P
 * n-well to substrate capacitance of each pair-2 well: estimated wire load, ~50 x 6 um well,
 * 70 aF/um2 area + 0.4 fF/um sidewall (order of the kit's well diode cards) ~ 70 fF
 XCWP  INP VSS cparasitic c=70f
