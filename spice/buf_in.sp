@@ -9,14 +9,15 @@
 *   replica run at one current density at every point of the hand-over.
 * Pair 2 (M2P, M2N): PMOS driven at their wells (INP, INN), each in its own n-well; gates on
 *   the common line G2.
-* Replica MR: 1/5.75 of a pair-2 device at 1/5.75 of its current (same density), diode-
+* Replica MR: 1/6.25 of a pair-2 device at 1/6.25 of its current (same density), diode-
 *   connected on G2, source S2, its well at WR. The level shifter MA/MB holds
 *   WR = S2 + V_REV with V_REV = n*U_T*ln(16) ~ 0.09 V (density ratio 16 between MA and MB).
 *   So G2 = S2 - Vsg(density, V_BS = V_REV) and the pair-2 sources settle at VIN - V_REV:
 *   each pair-2 well stays V_REV above its source (reverse biased) over the whole range.
 * Scaling (DR2, measured by benches/gmb.sp: gmb/gm = 0.18 at typ, 0.17 slow, 0.19 fast):
 *   gm(pair 1, 0.1 uA a device) = gmb(pair 2) needs I_dev2 = 0.1 uA / 0.18 ~ 0.55 uA;
-*   pair 2 gets 13 - 1 - 0.5 = 11.5 units of 0.1 uA = 0.575 uA a device.
+*   pair 2 gets 14 - 1 - 0.5 = 12.5 units of 0.1 uA = 0.625 uA a device (a little over 0.55,
+*   which the loop bench asked for at the slow corner).
 * Drains: M1P and M2P (driven by INP) into F1, the output side of the fold (also its CC node);
 *   M1N and M2N into F2.
 *
@@ -47,7 +48,7 @@ XM2N  F2 G2 s2 INN    sg13_lv_pmos w=50u l=2u ng=5   $ matched to M2P
 XCWP  INP VSS cparasitic c=70f
 XCWN  INN VSS cparasitic c=70f
 * --- replica and its level shifter
-XMR   G2 G2 s2 WR     sg13_lv_pmos w=8u l=2u ng=1    $ 1/5.75 of M2P's W at 0.1 uA: same current density
+XMR   G2 G2 s2 WR     sg13_lv_pmos w=8u l=2u ng=1    $ 1/6.25 of M2P's W at 0.1 uA: same current density
 XMB   x x s2 s2       sg13_lv_pmos w=8u l=2u ng=1    $ 0.05 uA on W/L 4: low density
 XMA   VSS x WR WR     sg13_lv_pmos w=1u l=4u ng=1    $ 0.05 uA on W/L 1/4: density 16 x MB -> WR - S2 = n U_T ln 16
 XCWR  WR VSS cparasitic c=20f

@@ -1,0 +1,54 @@
+* Nutrad -- function bench: the whole macro with its sequencer, on transistors
+* PD falls at 2 us with code 8; after the wake-up the code goes to 255 (40 us), 64 (60 us),
+* 192 (80 us) and 128 (100 us); the record ends at 120 us. VDD and DVDD from {vdd}, VREF
+* through 10 ohm, IBIAS from its own bench supply, D, PD and CLK through 1 kOhm with 10 ns
+* edges, VOUT into 5 pF || 1 MOhm. The bench's code is rebuilt from the D sources as v(code).
+* Writes func.dat (time, v(vout), v(ready), v(code)) for post/func.py: err_lsb (worst error
+* of each code against the endpoint line through codes 8 and 255, READY high).
+.include $ROOT/spice/buffer.sp
+.include $ROOT/spice/nutrad_analog.sp
+.include $ROOT/spice/nutrad.sp
+vdd   vdd 0 {vdd}
+vdvdd dvdd 0 {vdd}
+vref  vrefs 0 {vref}
+rref  vrefs vref 10
+cref  vref 0 100p
+vib   vib 0 {vdd}
+ibias vib ibias {ibias}
+vpd   pds 0 pwl(0 {vdd} 2u {vdd} 2.01u 0)
+rpd   pds pd 1k
+vclk  clks 0 pulse(0 {vdd} 0.25u 10n 10n {0.5/fclk-10n} {1/fclk})
+rclk  clks clk 1k
+* codes: 8 (00001000) until 40 us, 255 until 60, 64 (01000000) until 80, 192 (11000000)
+* until 100, 128 (10000000) after
+vd0 d0s 0 pwl(0 0 40u 0 40.01u {vdd} 60u {vdd} 60.01u 0)
+vd1 d1s 0 pwl(0 0 40u 0 40.01u {vdd} 60u {vdd} 60.01u 0)
+vd2 d2s 0 pwl(0 0 40u 0 40.01u {vdd} 60u {vdd} 60.01u 0)
+vd3 d3s 0 pwl(0 {vdd} 60u {vdd} 60.01u 0)
+vd4 d4s 0 pwl(0 0 40u 0 40.01u {vdd} 60u {vdd} 60.01u 0)
+vd5 d5s 0 pwl(0 0 40u 0 40.01u {vdd} 60u {vdd} 60.01u 0)
+vd6 d6s 0 pwl(0 0 40u 0 40.01u {vdd} 100u {vdd} 100.01u 0)
+vd7 d7s 0 pwl(0 0 40u 0 40.01u {vdd} 60u {vdd} 60.01u 0 80u 0 80.01u {vdd})
+r0 d0s d0 1k
+r1 d1s d1 1k
+r2 d2s d2 1k
+r3 d3s d3 1k
+r4 d4s d4 1k
+r5 d5s d5 1k
+r6 d6s d6 1k
+r7 d7s d7 1k
+bcode code 0 v = (v(d0s) + 2*v(d1s) + 4*v(d2s) + 8*v(d3s) + 16*v(d4s) + 32*v(d5s) + 64*v(d6s) + 128*v(d7s))/{vdd}
+xdut vdd dvdd 0 vref ibias d0 d1 d2 d3 d4 d5 d6 d7 pd clk vout ready nutrad
+cl vout 0 5p
+rl vout 0 1meg
+crdy ready 0 20f
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+option klu
+save vout ready code
+tran 20n 120u 0 100n
+wrdata func.dat v(vout) v(ready) v(code)
+.endc
+.end

@@ -1,0 +1,48 @@
+* Nutrad -- power-down current bench: the macro entered into power-down from ON at code 255
+* (DR1). PD falls at 2 us, READY rises near 24 us, VOUT sits at 0.996 V; PD rises at 40 us.
+* After a fixed 20 us wait, the current from VDD and VREF together is averaged over 60-80 us
+* from the transient. Prints ipd_na; also idvdd_na (the sequencer's own supply, apart).
+.include $ROOT/spice/buffer.sp
+.include $ROOT/spice/nutrad_analog.sp
+.include $ROOT/spice/nutrad.sp
+vdd   vdd 0 {vdd}
+vdvdd dvdd 0 {vdd}
+vref  vrefs 0 {vref}
+rref  vrefs vref 10
+cref  vref 0 100p
+vib   vib 0 {vdd}
+ibias vib ibias {ibias}
+vpd   pds 0 pwl(0 {vdd} 2u {vdd} 2.01u 0 40u 0 40.01u {vdd})
+rpd   pds pd 1k
+vclk  clks 0 pulse(0 {vdd} 0.25u 10n 10n {0.5/fclk-10n} {1/fclk})
+rclk  clks clk 1k
+vhi   dhi 0 {vdd}
+r0 dhi d0 1k
+r1 dhi d1 1k
+r2 dhi d2 1k
+r3 dhi d3 1k
+r4 dhi d4 1k
+r5 dhi d5 1k
+r6 dhi d6 1k
+r7 dhi d7 1k
+xdut vdd dvdd 0 vref ibias d0 d1 d2 d3 d4 d5 d6 d7 pd clk vout ready nutrad
+cl vout 0 5p
+rl vout 0 1meg
+crdy ready 0 20f
+.control
+option klu
+save vout ready i(vdd) i(vref) i(vdvdd)
+tran 20n 80u 0 100n
+let itot = -(i(vdd) + i(vref))
+meas tran ion avg itot from=30u to=40u
+meas tran ioff avg itot from=60u to=80u
+meas tran idig avg i(vdvdd) from=60u to=80u
+meas tran vout_on find v(vout) at=39u
+let pd = ioff*1e9
+let on = ion*1e6
+let dig = -idig*1e9
+echo "ipd_na = $&pd"
+echo "ion_ua = $&on"
+echo "idvdd_na = $&dig"
+.endc
+.end

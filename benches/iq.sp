@@ -1,0 +1,69 @@
+* Nutrad -- active current bench: the macro with its sequencer, codes 8, 128 and 255 (DR8)
+* VDD and DVDD are separate sources (the analog current is measured alone); VREF through
+* 10 ohm; IBIAS from its own bench supply (not counted); D, PD and CLK through 1 kOhm with
+* 10 ns edges; VOUT into 5 pF || 1 MOhm. PD falls at 2 us; the sequencer raises READY near
+* 24 us. Code 8 is held until 45 us, 128 until 75 us, then 255. The current from VDD and VREF
+* together is averaged from a transient (not an operating point) over 35-45, 65-75 and
+* 95-105 us, after each code has settled. Prints iq_ua (the worst) and iq_ua_8/128/255.
+.include $ROOT/spice/buffer.sp
+.include $ROOT/spice/nutrad_analog.sp
+.include $ROOT/spice/nutrad.sp
+vdd   vdd 0 {vdd}
+vdvdd dvdd 0 {vdd}
+vref  vrefs 0 {vref}
+rref  vrefs vref 10
+cref  vref 0 100p
+vib   vib 0 {vdd}
+ibias vib ibias {ibias}
+vpd   pds 0 pwl(0 {vdd} 2u {vdd} 2.01u 0)
+rpd   pds pd 1k
+vclk  clks 0 pulse(0 {vdd} 0.25u 10n 10n {0.5/fclk-10n} {1/fclk})
+rclk  clks clk 1k
+* code 8 (D3) until 45 us, 128 (D7) until 75 us, 255 after
+vd0 d0s 0 pwl(0 0 75u 0 75.01u {vdd})
+vd1 d1s 0 pwl(0 0 75u 0 75.01u {vdd})
+vd2 d2s 0 pwl(0 0 75u 0 75.01u {vdd})
+vd3 d3s 0 pwl(0 {vdd} 45u {vdd} 45.01u 0 75u 0 75.01u {vdd})
+vd4 d4s 0 pwl(0 0 75u 0 75.01u {vdd})
+vd5 d5s 0 pwl(0 0 75u 0 75.01u {vdd})
+vd6 d6s 0 pwl(0 0 75u 0 75.01u {vdd})
+vd7 d7s 0 pwl(0 0 45u 0 45.01u {vdd})
+r0 d0s d0 1k
+r1 d1s d1 1k
+r2 d2s d2 1k
+r3 d3s d3 1k
+r4 d4s d4 1k
+r5 d5s d5 1k
+r6 d6s d6 1k
+r7 d7s d7 1k
+xdut vdd dvdd 0 vref ibias d0 d1 d2 d3 d4 d5 d6 d7 pd clk vout ready nutrad
+cl vout 0 5p
+rl vout 0 1meg
+crdy ready 0 20f
+.control
+option klu
+save vout ready i(vdd) i(vref) i(vdvdd)
+tran 20n 105u 0 100n
+let itot = -(i(vdd) + i(vref))
+meas tran i8 avg itot from=35u to=45u
+meas tran i128 avg itot from=65u to=75u
+meas tran i255 avg itot from=95u to=105u
+meas tran idig avg i(vdvdd) from=95u to=105u
+let a8 = i8*1e6
+let a128 = i128*1e6
+let a255 = i255*1e6
+let worst = a8
+if a128 > worst
+  let worst = a128
+end
+if a255 > worst
+  let worst = a255
+end
+let dig = -idig*1e6
+echo "iq_ua = $&worst"
+echo "iq_ua_8 = $&a8"
+echo "iq_ua_128 = $&a128"
+echo "iq_ua_255 = $&a255"
+echo "idvdd_ua = $&dig"
+.endc
+.end

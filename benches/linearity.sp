@@ -1,0 +1,46 @@
+* Nutrad -- linearity bench: the analog top, codes 8..255 as one DC sweep (DR11)
+* A code source vcode (volts = code) is decoded on the bench side by behavioural sources
+* into D0..D7 at VDD levels, each reaching its pin through 1 kOhm; every point of the sweep
+* starts from the last. VREF comes through 10 ohm, IBIAS is the 200 nA bench current, VOUT
+* drives 5 pF || 1 MOhm; EN is high and CLAMP low (the sequencer's ON state).
+* Writes linearity.dat (code, v(vout)) for post/linearity.py: inl_lsb, dnl_lsb (endpoint
+* fit over codes 8..255).
+.include $ROOT/spice/buffer.sp
+.include $ROOT/spice/nutrad_analog.sp
+vdd   vdd 0 {vdd}
+vref  vrefs 0 {vref}
+rref  vrefs vref 10
+cref  vref 0 100p
+ibias vdd ibias {ibias}
+ven   en 0 {vdd}
+vcl   clamp 0 0
+vcode code 0 8
+bd0 d0s 0 v = {vdd}*(floor(v(code)/1+1e-6) - 2*floor(v(code)/2+1e-6))
+bd1 d1s 0 v = {vdd}*(floor(v(code)/2+1e-6) - 2*floor(v(code)/4+1e-6))
+bd2 d2s 0 v = {vdd}*(floor(v(code)/4+1e-6) - 2*floor(v(code)/8+1e-6))
+bd3 d3s 0 v = {vdd}*(floor(v(code)/8+1e-6) - 2*floor(v(code)/16+1e-6))
+bd4 d4s 0 v = {vdd}*(floor(v(code)/16+1e-6) - 2*floor(v(code)/32+1e-6))
+bd5 d5s 0 v = {vdd}*(floor(v(code)/32+1e-6) - 2*floor(v(code)/64+1e-6))
+bd6 d6s 0 v = {vdd}*(floor(v(code)/64+1e-6) - 2*floor(v(code)/128+1e-6))
+bd7 d7s 0 v = {vdd}*(floor(v(code)/128+1e-6) - 2*floor(v(code)/256+1e-6))
+r0 d0s d0 1k
+r1 d1s d1 1k
+r2 d2s d2 1k
+r3 d3s d3 1k
+r4 d4s d4 1k
+r5 d5s d5 1k
+r6 d6s d6 1k
+r7 d7s d7 1k
+xdut vdd 0 vref ibias en clamp d0 d1 d2 d3 d4 d5 d6 d7 vout nutrad_analog
+cl vout 0 5p
+rl vout 0 1meg
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+option klu
+save vout
+dc vcode 8 255 1
+wrdata linearity.dat v(vout)
+.endc
+.end

@@ -1,0 +1,38 @@
+* Nutrad -- step bench: the analog top, code 64 -> 192 (D7 rises) through a real edge
+* VREF through 10 ohm, IBIAS 200 nA, D pins through 1 kOhm with 10 ns edges, VOUT into
+* 5 pF || 1 MOhm, EN high and CLAMP low (ON). The step comes at 5 us; the record runs 40 us.
+* Writes step.dat (time, v(vout), v(dstep)) for post/step.py: settle_us (to 0.5 LSB of final).
+.include $ROOT/spice/buffer.sp
+.include $ROOT/spice/nutrad_analog.sp
+vdd   vdd 0 {vdd}
+vref  vrefs 0 {vref}
+rref  vrefs vref 10
+cref  vref 0 100p
+vib   vib 0 {vdd}
+ibias vib ibias {ibias}
+ven   en 0 {vdd}
+vcl   clamp 0 0
+vlo   dlo 0 0
+vhi   dhi 0 {vdd}
+vd7   dstep 0 pwl(0 0 5u 0 5.01u {vdd})
+r0 dlo d0 1k
+r1 dlo d1 1k
+r2 dlo d2 1k
+r3 dlo d3 1k
+r4 dlo d4 1k
+r5 dlo d5 1k
+r6 dhi d6 1k
+r7 dstep d7 1k
+xdut vdd 0 vref ibias en clamp d0 d1 d2 d3 d4 d5 d6 d7 vout nutrad_analog
+cl vout 0 5p
+rl vout 0 1meg
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+option klu
+save vout dstep
+tran 20n 40u 0 100n
+wrdata step.dat v(vout) v(dstep)
+.endc
+.end

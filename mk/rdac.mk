@@ -1,0 +1,33 @@
+# Nutrad -- the resistor DAC netlist (included by the top Makefile).
+#
+#   make rdac        types spice/rdac.sp out again from spice/gen_rdac.py
+#   make rdac-check  fails when spice/rdac.sp differs from a fresh generation (or is missing)
+#
+# spice/rdac.sp is generated and committed beside its script; edit the script, never the
+# netlist. Python 3 with its standard library only.
+
+# This fragment does not choose the top Makefile's default goal.
+RDAC_SAVED_GOAL := $(.DEFAULT_GOAL)
+
+PYTHON   ?= python3
+RDAC_GEN  = spice/gen_rdac.py
+RDAC_SP   = spice/rdac.sp
+
+.PHONY: rdac rdac-check
+rdac:
+	$(PYTHON) $(RDAC_GEN) $(RDAC_SP).tmp && mv -f $(RDAC_SP).tmp $(RDAC_SP)
+
+rdac-check:
+	@tmp=$$(mktemp) || exit 1; \
+	if ! $(PYTHON) $(RDAC_GEN) > $$tmp; then \
+	  rm -f $$tmp; echo "rdac-check: $(RDAC_GEN) failed" >&2; exit 1; \
+	fi; \
+	if cmp -s $$tmp $(RDAC_SP); then \
+	  rm -f $$tmp; echo "rdac-check: $(RDAC_SP) matches a fresh generation"; \
+	else \
+	  diff -u $(RDAC_SP) $$tmp | head -n 40 >&2; rm -f $$tmp; \
+	  echo "rdac-check: $(RDAC_SP) differs from a fresh generation by $(RDAC_GEN) (run make rdac)" >&2; \
+	  exit 1; \
+	fi
+
+.DEFAULT_GOAL := $(RDAC_SAVED_GOAL)

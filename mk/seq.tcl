@@ -1,0 +1,147 @@
+# Nutrad -- synthesis of the wake-up sequencer onto the kit's standard cells, for ngspice.
+#
+# Run by `make seq` (mk/seq.mk) from the project's root as `yosys -c mk/seq.tcl`, with
+#   SEQ_RTL      the RTL (rtl/nutrad_seq.sv)
+#   SEQ_OUT      the output folder (build/seq)
+#   SEQ_LIBERTY  the kit's typical Liberty (sg13g2_stdcell_typ_1p20V_25C.lib)
+#   SEQ_VERILOG  the kit's standard-cell Verilog (port order of each cell)
+#   SEQ_SPICE    the kit's standard-cell SPICE (transistors of each cell)
+# in the environment. It writes
+#   SEQ_OUT/nutrad_seq.spice  the gate netlist as write_spice gives it (no supply pins)
+#   SEQ_OUT/seq.sp            .subckt seq DVDD VSS CLK PD EN CLAMP READY around that netlist,
+#                             DVDD and VSS appended to every cell instance, followed by the
+#                             kit's subcircuits of the cells used, so that it stands alone.
+#
+# Why each step:
+# - write_spice prints a cell's pins in the order of the ports of the module it knows by that
+#   name. The kit's SPICE takes them in the order of the kit's Verilog (then VDD VSS), while
+#   Liberty lists them in another order, so blackbox modules are made from the Verilog headers
+#   and the order is checked against each used cell's .subckt line before anything is written.
+# - dfflibmap may not use sg13g2_dfrbpq_* (Q only): with sg13g2_dfrbp_1 the flop whose reset
+#   value is 1 (CLAMP) is mapped with its D inverted and its output taken from Q_N, so every
+#   output is a flop pin with no gate after it. This is checked below.
+# - Constants come from tie cells (hilomap), so write_spice needs no Vdd/Vss net, and no
+#   jumper source may appear: an ideal source inside the block is refused.
+
+yosys -import
+
+proc need {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        error "seq.tcl: environment variable $name is not set"
+    }
+    return $::env($name)
+}
+set rtl     [need SEQ_RTL]
+set out     [need SEQ_OUT]
+set liberty [need SEQ_LIBERTY]
+set verilog [need SEQ_VERILOG]
+set spice   [need SEQ_SPICE]
+foreach f [list $rtl $liberty $verilog $spice] {
+    if {![file readable $f]} { error "seq.tcl: cannot read $f" }
+}
+file mkdir $out
+
+# ---- Kit views: port order from the Verilog, subcircuits from the SPICE.
+proc read_text {path} {
+    set fh [open $path r]
+    set text [read $fh]
+    close $fh
+    return $text
+}
+
+# Blackbox modules: each cell's module line and its input/output declarations.
+set vports [dict create]
+set stub ""
+set inside 0
+foreach line [split [read_text $verilog] "\n"] {
+    if {[regexp {^\s*module\s+(\w+)\s*\(([^)]*)\)\s*;} $line -> mname plist]} {
+        set inside 1
+        set ports {}
+        foreach p [split $plist ","] { lappend ports [string trim $p] }
+        dict set vports $mname $ports
+        append stub "module $mname ([join $ports {, }]);\n"
+    } elseif {$inside && [regexp {^\s*(input|output|inout)\s} $line]} {
+        append stub "  [string trim $line]\n"
+    } elseif {$inside && [regexp {^\s*endmodule} $line]} {
+        append stub "endmodule\n"
+        set inside 0
+    }
+}
+if {[dict size $vports] == 0} { error "seq.tcl: no cell module found in $verilog" }
+set fh [open $out/cells_bb.v w]
+puts -nonewline $fh $stub
+close $fh
+
+# Subcircuits: pins and text of each .subckt ... .ends block.
+set spins [dict create]
+set sbody [dict create]
+set cur ""
+foreach line [split [read_text $spice] "\n"] {
+    if {[regexp -nocase {^\.subckt\s+(\S+)\s*(.*)$} $line -> sname rest]} {
+        set cur $sname
+        dict set spins $sname [regexp -all -inline {\S+} $rest]
+        dict set sbody $sname "$line\n"
+    } elseif {$cur ne ""} {
+        dict append sbody $cur "$line\n"
+        if {[regexp -nocase {^\.ends} $line]} { set cur "" }
+    }
+}
+
+# ---- Synthesis.
+read_slang $rtl
+hierarchy -check -top nutrad_seq
+synth -top nutrad_seq -flatten
+dfflibmap -liberty $liberty -dont_use sg13g2_dfrbpq_*
+opt
+abc -liberty $liberty
+opt_clean -purge
+hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO
+opt_clean -purge
+read_verilog -lib $out/cells_bb.v
+hierarchy -check -top nutrad_seq
+check -assert
+# Nothing but kit cells is left.
+select -assert-none nutrad_seq/t:$*
+# Each output is driven straight by a flop's Q or Q_N pin.
+select -assert-count 3 nutrad_seq/o:* %ci1:+sg13g2_dfrbp_1\[Q,Q_N\] nutrad_seq/t:sg13g2_dfrbp_1 %i
+tee -o $out/stat.txt stat
+write_spice -top nutrad_seq $out/nutrad_seq.spice
+
+# ---- Wrap for ngspice.
+set body ""
+set used {}
+foreach line [split [read_text $out/nutrad_seq.spice] "\n"] {
+    set words [regexp -all -inline {\S+} $line]
+    if {[llength $words] == 0 || [string index [lindex $words 0] 0] eq "*"} { continue }
+    set first [string toupper [string index [lindex $words 0] 0]]
+    if {$first ne "X"} { error "seq.tcl: not a cell instance in the gate netlist: $line" }
+    set cell [lindex $words end]
+    set nets [lrange $words 1 end-1]
+    if {![dict exists $spins $cell]} { error "seq.tcl: $cell has no subcircuit in $spice" }
+    set want [concat [dict get $vports $cell] VDD VSS]
+    if {[string toupper [dict get $spins $cell]] ne [string toupper $want]} {
+        error "seq.tcl: pin order of $cell differs: SPICE [dict get $spins $cell], Verilog $want"
+    }
+    if {[llength $nets] != [llength [dict get $vports $cell]]} {
+        error "seq.tcl: $line has [llength $nets] pins, $cell has [llength [dict get $vports $cell]]"
+    }
+    foreach n $nets {
+        if {[string toupper $n] in {VDD VSS DVDD}} { error "seq.tcl: supply net in $line" }
+    }
+    append body "[lindex $words 0] [join $nets { }] DVDD VSS $cell\n"
+    if {$cell ni $used} { lappend used $cell }
+}
+
+set fh [open $out/seq.sp w]
+puts $fh "* Nutrad -- wake-up sequencer `seq`: gate netlist of rtl/nutrad_seq.sv on the kit's"
+puts $fh "* standard cells (yosys, mk/seq.tcl: typical Liberty, write_spice), supplies appended on"
+puts $fh "* DVDD and VSS, then the kit's subcircuits of the [llength $used] cell types used. Built by make."
+puts $fh ".subckt seq DVDD VSS CLK PD EN CLAMP READY"
+puts -nonewline $fh $body
+puts $fh ".ends seq"
+puts $fh ""
+foreach cell [lsort $used] {
+    puts -nonewline $fh [dict get $sbody $cell]
+    puts $fh ""
+}
+close $fh

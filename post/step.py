@@ -1,0 +1,46 @@
+"""Settling time of a code step, from the step bench (step.dat).
+
+Columns: time, v(vout), v(dstep) (the bench's step control). t0 is the one crossing of
+v(dstep) through half of its swing. final is the time-weighted mean of v(vout) over the last
+2 % of the record, and every sample of the last 10 % must lie within 0.1 LSB of it
+(LSB = vref/256). settle_us is the last time after t0 that |v(vout) - final| > 0.5 LSB
+(interpolated to the band's edge), less t0, in us; an output that never leaves the band is
+an error. step_mv = final - v(vout) at the last sample before t0, in mV (signed);
+final_mv is the final value in mV.
+"""
+
+import numpy as np
+
+import table
+
+
+def measure(args):
+    data = table.read_table(args.dir / "step.dat")
+    t = data.column("time")
+    vout = data.column("v(vout)")
+    dstep = data.column("v(dstep)")
+    if len(t) < 3:
+        table.fail(f"step.dat: only {len(t)} rows")
+    table.need_increasing(t, "step.dat: time")
+    lsb = args.vref / 256.0
+    low, high = float(np.min(dstep)), float(np.max(dstep))
+    if high <= low:
+        table.fail("step.dat: v(dstep) is constant: no step")
+    cross = table.crossings(t, dstep, 0.5 * (low + high))
+    if len(cross) != 1:
+        table.fail(f"step.dat: v(dstep) crosses half of its swing {len(cross)} times (once expected)")
+    t0 = cross[0][0]
+    before = np.nonzero(t < t0)[0]
+    if before.size == 0:
+        table.fail("step.dat: no sample before the step")
+    final = table.settled_final(t, vout, lsb, "step.dat")
+    settled = table.last_exit(t, vout, t0, final, 0.5 * lsb, "step.dat")
+    return [
+        ("settle_us", (settled - t0) * 1e6),
+        ("step_mv", (final - vout[before[-1]]) * 1e3),
+        ("final_mv", final * 1e3),
+    ]
+
+
+if __name__ == "__main__":
+    table.main(lambda: measure(table.arguments(__doc__.splitlines()[0], vref=True)))

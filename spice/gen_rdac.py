@@ -1,0 +1,241 @@
+#!/usr/bin/env python3
+"""Types out spice/rdac.sp, the resistor DAC block of Nutrad (IHP SG13G2).
+
+    python3 spice/gen_rdac.py [OUTPUT]      (default: standard output; `make rdac` writes
+                                              spice/rdac.sp, `make rdac-check` compares)
+
+The block, `.subckt rdac VREF VSS VDD EN D0 D1 D2 D3 D4 D5 D6 D7 VTAP`:
+  - a PMOS cut switch from VREF to the string top, on when EN is high (gate from an inverter
+    of EN on VDD, well at VDD; VREF = 1.0 V is always below VDD);
+  - 256 rhigh units in series, bottom at VSS; tap k is the node k units above VSS (tap 0 is
+    VSS, tap 255 one unit below the top), so VTAP = k/256 * VREF ideally;
+  - a binary tree of 510 transmission gates, 8 levels: level 0 next to the string is decoded
+    by D0, level 7 at the output by D7;
+  - code drivers on VDD: for each bit a NOR2 makes the complement line and a second NOR2 the
+    true line, both gated by EN, so that in power-down every gate line is low and no tree
+    NMOS has its gate high (see CODE DRIVERS below).
+Device sizes are the named constants below, each with its reason; the reason is repeated as
+a comment in the output. Python 3 standard library only.
+"""
+
+import sys
+
+# ---------------------------------------------------------------------------------------
+# Device sizes. Figures quoted are from one-device ngspice runs on the kit's models and from
+# benches/rhigh_mm.sp and benches/rdac.sp (see the comments for which corner).
+# ---------------------------------------------------------------------------------------
+
+# STRING UNIT (rhigh, 1360 ohm/sq typical; R = 1360 * l / (w - 0.08 um) + 80 ohm*um / w)
+RU_W = "2u"
+RU_L = "5.4u"
+RU_WHY = ("rhigh w=2u l=5.4u: 3.9 kOhm typical, 256 units = 1.0 MOhm, so the string takes "
+          "about 1 uA from 1.0 V. Width 2 um, not the 1 um minimum of the plan: in the kit's "
+          "mismatch model (smm_rsh = 5 %) the unit's spread falls as 1/sqrt(area); 30 fixed-seed "
+          "samples at typ (benches/rhigh_mm.sp) gave sigma 3.0 % and 3.4 % (two sample sets) "
+          "at w=1u l=2.54u, 1.5 % at w=2u l=5.4u and 0.74 % at w=4u l=11.2u. 1.5 % keeps the string's random INL near "
+          "mid-scale at about 0.12 LSB (1 sigma) for a string area of about 2800 um2")
+
+# CUT SWITCH (PMOS, VREF to string top, well at VDD)
+CUT_W = "40u"
+CUT_NG = 8
+CUT_L = "0.3u"
+CUT_WHY = ("cut PMOS w=40u (8 fingers) l=0.3u: on with VSG = VREF = 1.0 V, about 150 ohm at "
+           "slow (one-device run), which with the 10 ohm source against the string's "
+           "0.66-1.4 MOhm is a gain error of 0.03-0.07 LSB at code 255 (rdac bench); off in power-down with "
+           "VSG = VREF - VDD, only -0.08 V at 1.08 V. Length 0.3 um, not 0.13: at fast, 85 C and "
+           "1.08 V a 20u/0.13u switch let 6.8 nA through the string in power-down, 40u/0.3u "
+           "lets 1.8 nA at the same on-resistance (one-device runs); at 1.32 V what is left is "
+           "its drain junction, about 0.7 nA")
+
+# EN INVERTER (drives the cut switch gate and the code drivers' enable input)
+ENI_NW, ENI_NL = "0.15u", "0.13u"
+ENI_PW, ENI_PL = "0.3u", "0.13u"
+ENI_WHY = ("EN inverter n 0.15u/0.13u, p 0.3u/0.13u: minimum devices; its load is the cut "
+           "switch gate and 16 NOR inputs (about 0.2 pF), tens of ns at most; the kit's lv NMOS leaks "
+           "least at minimum length (its threshold falls with length), and the NMOS is the "
+           "device that is off in power-down")
+
+# CODE DRIVERS (two NOR2 per bit)
+DRV_NW, DRV_NL = "0.15u", "0.13u"
+DRV_PW, DRV_PL = "0.6u", "0.13u"
+DRV_PEW, DRV_PEL = "0.6u", "1u"
+DRV_WHY = ("code NOR2: n 0.15u/0.13u (two in parallel), p in series: 0.6u/1u on enb (VDD "
+           "side), 0.6u/0.13u on the data input. Each output drives at most 128 NMOS and 128 "
+           "PMOS tree gates (about 0.2 pF) in tens of ns, well inside the microseconds of tree "
+           "settling. In power-down every output is low and both lines of a bit low put every "
+           "tree NMOS off (plain inverters would hold half the tree NMOS gates high: 255 gates "
+           "at about 85 pA of gate tunnelling each at fast, about 22 nA by one-device runs). The "
+           "enb PMOS is then off with up to VDD across it: at 1 um it leaks about 0.16 nA at "
+           "fast, against about 3 nA at 0.13 um (at 0.13 um the block drew 32 nA in "
+           "power-down at fast, code 255; at 1 um, 3.2 nA)")
+
+# TRANSMISSION GATES (all 510 alike; NMOS bulk at VSS, PMOS well on the string top)
+TG_NW, TG_NL = "0.15u", "0.2u"
+TG_PW, TG_PL = "0.6u", "0.2u"
+TG_WHY = ("TG n 0.15u/0.2u, p 0.6u/0.2u: gate tunnelling against on-resistance at "
+          "mid-scale. The 255 conducting TGs inject gate current into the string where their "
+          "channels sit (1.97 nm oxide): an on NMOS with its channel near 0 V draws about 85 pA "
+          "at this size at fast, 456 pA at 0.3u/0.3u. A full code sweep at fast gave 0.30 LSB "
+          "INL of the taps with 0.3u/0.3u and 0.07 LSB with this size. The PMOS does the same "
+          "near VREF at about 25 pA. On-resistance from one-device runs at slow: about 90 kOhm "
+          "at 0.5 V and 115 kOhm at 0.55 V per TG, the worst of the range; the rdac bench reads "
+          "1.1 MOhm back into VTAP at mid-scale at slow, string included (budget 2 MOhm). "
+          "Length 0.2 um, not longer: the kit's lv NMOS leaks more as its length grows from "
+          "0.13 to 2 um (its threshold falls with length) and its gate current grows too; 0.2 "
+          "against 0.13 um lowers the NMOS on-resistance at 0.5 V, slow, about three times. "
+          "Junction areas (as/ad/ps/pd) are left at 0: the model then estimates a single-finger "
+          "device's own diffusions")
+TG_WELL_WHY = ("TG PMOS wells on the string top (top, = VREF through the cut switch when on, "
+               "VSS in power-down), not VDD: in power-down their P+ junctions then sit at zero "
+               "bias instead of leaking about 9 pA each from VDD (510 devices, 4.5 nA at fast); "
+               "when on, the well is at or above every tree node, with less body effect and "
+               "less junction leakage into the string than at VDD")
+
+NBITS = 8
+NTAPS = 1 << NBITS
+
+
+def header():
+    return [
+        "* rdac -- Nutrad resistor DAC: cut switch, 256-unit rhigh string, 8-level",
+        "* transmission-gate tap tree and EN-gated code drivers.",
+        "* GENERATED by spice/gen_rdac.py -- do not edit by hand; change the script and run",
+        "* `make rdac` (`make rdac-check` fails when this file differs from a fresh generation).",
+        "*",
+        "* Ports: VREF reference (1.0 V), VSS ground and substrate, VDD supply (1.08-1.32 V),",
+        "* EN high = on, D0..D7 code at VDD CMOS levels (D0 the LSB), VTAP the selected tap.",
+        "* VTAP = code/256 * VREF ideally: tap k is k string units above VSS.",
+        "* Power-down (EN low): the cut switch opens the string top, so the string carries no",
+        "* current, and every tree gate line is low (all NMOS off, PMOS gates low with every",
+        "* node at or near VSS), so VTAP is left high-impedance near VSS.",
+        "* Devices: sg13_lv_nmos / sg13_lv_pmos (d g s b), rhigh (1 2 bulk), from the kit.",
+    ]
+
+
+def comment(text, width=92):
+    """Wraps a reason into SPICE comment lines."""
+    words, lines, line = text.split(), [], "*"
+    for w in words:
+        if len(line) + 1 + len(w) > width:
+            lines.append(line)
+            line = "*"
+        line += " " + w
+    lines.append(line)
+    return lines
+
+
+def tap(k):
+    """Node name of tap k (0 = VSS, 256 = the string top below the cut switch)."""
+    if k == 0:
+        return "VSS"
+    if k == NTAPS:
+        return "top"
+    return f"t{k}"
+
+
+def tree_node(level, j):
+    """Output node j of tree level `level`; level 7's single output is VTAP."""
+    if level == NBITS - 1:
+        return "VTAP"
+    return f"n{level}_{j}"
+
+
+def tree_input(level, j):
+    """Input j of tree level `level`: a tap for level 0, else a node of the level below."""
+    return tap(j) if level == 0 else tree_node(level - 1, j)
+
+
+def nmos(name, d, g, s, w, l, b="VSS"):
+    return f"x{name} {d} {g} {s} {b} sg13_lv_nmos w={w} l={l} ng=1"
+
+
+def pmos(name, d, g, s, w, l, b="VDD", ng=1):
+    return f"x{name} {d} {g} {s} {b} sg13_lv_pmos w={w} l={l} ng={ng}"
+
+
+def netlist():
+    out = header()
+    out.append("")
+    pins = " ".join(["VREF", "VSS", "VDD", "EN"] + [f"D{k}" for k in range(NBITS)] + ["VTAP"])
+    out.append(f".subckt rdac {pins}")
+
+    out.append("")
+    out.append("* ---- cut switch and its EN inverter")
+    out += comment(CUT_WHY)
+    out.append(pmos("mcut", "top", "enb", "VREF", CUT_W, CUT_L, ng=CUT_NG))
+    out += comment(ENI_WHY)
+    out.append(nmos("menn", "enb", "EN", "VSS", ENI_NW, ENI_NL))
+    out.append(pmos("menp", "enb", "EN", "VDD", ENI_PW, ENI_PL))
+
+    out.append("")
+    out.append("* ---- code drivers: selb<k> = NOR(D<k>, enb), sel<k> = NOR(selb<k>, enb)")
+    out += comment(DRV_WHY)
+    for k in range(NBITS):
+        for name, a, y in ((f"nb{k}", f"D{k}", f"selb{k}"), (f"nt{k}", f"selb{k}", f"sel{k}")):
+            out.append(nmos(f"m{name}_na", y, a, "VSS", DRV_NW, DRV_NL))
+            out.append(nmos(f"m{name}_ne", y, "enb", "VSS", DRV_NW, DRV_NL))
+            out.append(pmos(f"m{name}_pe", f"{name}_s", "enb", "VDD", DRV_PEW, DRV_PEL))
+            out.append(pmos(f"m{name}_pa", y, a, f"{name}_s", DRV_PW, DRV_PL))
+
+    out.append("")
+    out.append("* ---- string: unit k from tap k+1 (pin 1) down to tap k (pin 2), bulk at VSS")
+    out += comment(RU_WHY)
+    for k in range(NTAPS):
+        out.append(f"xr{k} {tap(k + 1)} {tap(k)} VSS rhigh w={RU_W} l={RU_L}")
+
+    out.append("")
+    out.append("* ---- tap tree: at level L, output j takes input 2j+1 when D<L> is high, else 2j")
+    out += comment(TG_WHY)
+    out += comment(TG_WELL_WHY)
+    for level in range(NBITS):
+        nodes = NTAPS >> (level + 1)
+        out.append(f"* level {level}: {nodes} output{'s' if nodes > 1 else ''}, decoded by D{level}")
+        for j in range(nodes):
+            y = tree_node(level, j)
+            for bit, ng_line, pg_line in ((1, f"sel{level}", f"selb{level}"),
+                                          (0, f"selb{level}", f"sel{level}")):
+                a = tree_input(level, 2 * j + bit)
+                out.append(nmos(f"mtn{level}_{j}_{bit}", y, ng_line, a, TG_NW, TG_NL))
+                out.append(pmos(f"mtp{level}_{j}_{bit}", y, pg_line, a, TG_PW, TG_PL, b="top"))
+
+    out.append("")
+    out.append(".ends rdac")
+    check_names(out, pins.split())
+    return "\n".join(out) + "\n"
+
+
+def check_names(lines, pins):
+    """SPICE names are case-insensitive: an internal net spelt like a port (d0 and D0) would
+    short the two, so refuse that, and refuse a repeated instance name."""
+    ports = {p.lower(): p for p in pins}
+    seen = set()
+    for line in lines:
+        if not line.startswith("x"):
+            continue
+        words = line.split()
+        name = words[0].lower()
+        if name in seen:
+            raise SystemExit(f"gen_rdac: instance {words[0]} appears twice")
+        seen.add(name)
+        for node in words[1:]:
+            if "=" in node or node in ("sg13_lv_nmos", "sg13_lv_pmos", "rhigh"):
+                continue
+            if node.lower() in ports and node != ports[node.lower()]:
+                raise SystemExit(f"gen_rdac: net {node} would short port {ports[node.lower()]}")
+
+
+def main(argv):
+    if len(argv) > 2:
+        sys.stderr.write("usage: gen_rdac.py [OUTPUT]\n")
+        return 2
+    text = netlist()
+    if len(argv) == 2:
+        with open(argv[1], "w", encoding="ascii") as f:
+            f.write(text)
+    else:
+        sys.stdout.write(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
