@@ -67,7 +67,7 @@ the model. "-" means not run.
 |---|---|---|---|---|---|---|
 | inl (LSB) | <= 1 | - | - | - | linearity | pending: the DC sweep does not fit the budget |
 | dnl (LSB, 30 samples) | <= 1 | - | | | linearity | pending |
-| offset sigma (mV, 30 samples) | <= 6 | see CI | | | offset | nominal run: 0.43 mV |
+| offset sigma (mV, 30 samples) | <= 6 | 2.42 | | | offset | met (nominal run 0.43 mV) |
 | ugf_flat (%) | <= 20 | 14.1 | 15.0 | 22.9 | loop | fast missed, pending |
 | pm (deg) | >= 55 | 68.6 | 71.1 | 66.9 | loop | met |
 | settle (us) | <= 15 | 8.55 | 8.86 | 3.49 | step | met |

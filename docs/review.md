@@ -7,7 +7,7 @@ review's cases are in doc/design_review.rst.
 | # | finding | test or run | status |
 |---|---|---|---|
 | DR1 | output stage had no off control | buf_out's OFF (MOFF on O1, sink gate cut and grounded); bench ipd enters power-down from ON at code 255 | built; ipd not run through yet (macro transient, pending) |
-| DR2 | bulk-drive factor far below 1/3 | benches/gmb.sp (one device, W/L = 10/2 um): gmb/gm = 0.179 typ, 0.171 slow, 0.193 fast at 0.1 uA and V_REV = 0.1 V (0.178/0.170/0.189 at 0.8 uA); pair 2 runs at 0.625 uA a device against pair 1's 0.1 uA, 100 um2 each; offset bench | measured and applied; offset sigma from CI's 30 samples |
+| DR2 | bulk-drive factor far below 1/3 | benches/gmb.sp (one device, W/L = 10/2 um): gmb/gm = 0.179 typ, 0.171 slow, 0.193 fast at 0.1 uA and V_REV = 0.1 V (0.178/0.170/0.189 at 0.8 uA); pair 2 runs at 0.625 uA a device against pair 1's 0.1 uA, 100 um2 each; offset bench | measured and applied; offset sigma 2.42 mV over 30 samples at typ (row met) |
 | DR3 | plain Miller makes UGF fall near the rails | Cc from VOUT to F1 (the output-side cascode source, CC); loop at 0.05 V and VDD - 0.05 V | built; UGF rises ~8 % at 0.05 V (CC node impedance, docs/failures.md), ugf_flat fast 22.9 % pending |
 | DR4 | hand-over could be stepped over; slow overlap thin | loop grid 10 mV with 0.5 V on it (post/loop.py refuses another grid); handover bench 5 mV sweep: vbs_rev_min 55.4 / 32.8 / 81.3 mV, tail V_SD >= 124 mV | met at three corners |
 | DR5 | wake-up overshoot not designed | output gm sized for p2 >= 3 x UGF; PM 67-71 deg; wake prints overshoot_lsb | wake bench not run through yet (pending) |
