@@ -82,7 +82,7 @@ Loop gain at 10 Hz (loop bench): 39.7 dB at code 8 and 75.8 dB at code 255 (typ)
 72 dB planned at code 8: the output sink leaves saturation at 31 mV.
 
 CPU time per bench and corner (one ngspice thread): gmb < 1 s, handover ~2 s, loop ~75 s,
-step 27-42 s, offset ~15 s a sample.
+step 27-42 s, offset ~15 s a sample. `.ci/run` in a clean clone with an empty HOME: 3 min 39 s on 8 cores, ending SIGNOFF OPEN.
 
 ## Set-up
 
