@@ -11,12 +11,24 @@
 *   idd_na    mean DVDD current over 5 whole clock periods in ON, starting 1 period after READY
 *             rises (from the transient, not .op): leakage plus the clock's switching
 *
-* trtol=1 (truncation-error tolerance, default 7): with the larger steps of the default this
-* transient of the kit's flip-flops stopped at a clock edge with 'timestep too small' (the
-* solution had turned NaN) at random edges; docs/failures.md, sequencer. Smaller steps
-* made the run complete at each corner tried; it costs about twice the time points.
+* Convergence: with a plain PULSE clock and the default truncation tolerance this transient
+* stopped at a random clock edge with 'timestep too small', the solution having turned NaN; in a
+* smaller flip-flop run a floating-point trap caught a square root of a negative number inside
+* the kit's PSP model during a Newton iteration at an edge. The breakpoints along each clock edge
+* and trtol=1 (default 7) keep the steps short there. With both, the run completed at typ, slow
+* and fast; trtol=1 alone failed at slow, and the breakpoints alone failed a smaller flip-flop
+* run at ss. This lowers the risk; it does not remove its cause.
 vdvdd DVDD 0 {vdd}
-vclk  clks 0 PULSE(0 {vdd} {0.5/fclk} 10n 10n {0.5/fclk-10n} {1/fclk})
+* CLK: the waveform of PULSE(0 {vdd} {0.5/fclk} 10n 10n {0.5/fclk-10n} {1/fclk}), a rising edge
+* at 0.5/fclk and every period after, each 10 ns edge written as ten 1 ns segments. Each vertex
+* is a breakpoint, so the simulator crosses the edges in short steps (see above).
+vclk  clks 0 PWL(0 0 {0.5/fclk} 0
++ {0.5/fclk+1e-9} {vdd*0.1} {0.5/fclk+2e-9} {vdd*0.2} {0.5/fclk+3e-9} {vdd*0.3} {0.5/fclk+4e-9} {vdd*0.4}
++ {0.5/fclk+5e-9} {vdd*0.5} {0.5/fclk+6e-9} {vdd*0.6} {0.5/fclk+7e-9} {vdd*0.7} {0.5/fclk+8e-9} {vdd*0.8} {0.5/fclk+9e-9} {vdd*0.9} {0.5/fclk+10e-9} {vdd*1.0}
++ {1/fclk} {vdd}
++ {1/fclk+1e-9} {vdd*0.9} {1/fclk+2e-9} {vdd*0.8} {1/fclk+3e-9} {vdd*0.7} {1/fclk+4e-9} {vdd*0.6}
++ {1/fclk+5e-9} {vdd*0.5} {1/fclk+6e-9} {vdd*0.4} {1/fclk+7e-9} {vdd*0.3} {1/fclk+8e-9} {vdd*0.2} {1/fclk+9e-9} {vdd*0.1} {1/fclk+10e-9} {vdd*0.0}
++ {1.5/fclk} 0) r={0.5/fclk}
 rclk  clks CLK 1k
 vpd   pds 0 PWL(0 {vdd} 5u {vdd} 5.01u 0 33.3u 0 33.31u {vdd})
 rpd   pds PD 1k

@@ -40,3 +40,13 @@ Each: symptom, cause, fix. Runs on the schematic, `signoff sim` at one corner.
 - **Gate netlist alone stops at clock edges.** Symptom: benches/seqcheck.sp stopped with
   "timestep too small" at random clock edges (NaN solution). With trtol = 1 it completed in
   the runs made while writing it; in a later run with gear it stopped again at 20.5 us. Open.
+- **Cells miswired by pin order.** Liberty's pin order is not the kit's SPICE order; the flow
+  (mk/seq.tcl) now takes pin order from the kit's Verilog headers and checks each `.subckt` line.
+- **CLAMP through an inverter.** dfflibmap chose the Q-only flop and inverted D and Q; the Q-only
+  flop is now excluded, so CLAMP comes from Q_N (checked by the script).
+- **NaN at clock edges (cause in part).** In a one-flop run a floating-point trap caught a square
+  root of a negative number inside the kit's compiled PSP model during a Newton iteration at an
+  edge. benches/seqcheck.sp writes the clock as a PWL with 1 ns vertices (breakpoints) and sets
+  trtol = 1; with both it completed at typ, slow and fast in plain ngspice runs built like
+  signoff's (about 3 min a corner). Not yet tried on the macro benches; seqcheck is not yet listed
+  in signoff/nutrad.toml.
