@@ -16,7 +16,7 @@ SIGNOFF ?= signoff
 .DEFAULT_GOAL := all
 include mk/*.mk
 
-.PHONY: all dac test signoff clean
+.PHONY: all dac test signoff clean clock clock-check
 all: seq dac
 
 STEP_DAT = build/signoff/nutrad.sim.step/spec/step/typ/step.dat
@@ -36,3 +36,17 @@ signoff: seq
 
 clean:
 	rm -rf build
+
+# benches/clock.inc and func_codes.inc are generated (the macro benches' digital sources) and
+# committed beside their script
+clock:
+	for w in clock func iq; do \
+	  out=benches/$$w.inc; [ $$w = clock ] || out=benches/$${w}_codes.inc; \
+	  $(PYTHON) benches/gen_edges.py $$w > $$out.tmp && mv -f $$out.tmp $$out || exit 1; done
+
+clock-check:
+	@for w in clock func iq; do \
+	  out=benches/$$w.inc; [ $$w = clock ] || out=benches/$${w}_codes.inc; \
+	  $(PYTHON) benches/gen_edges.py $$w | cmp -s - $$out || \
+	  { echo "clock-check: $$out differs from benches/gen_edges.py's output (run make clock)" >&2; exit 1; }; done
+	@echo "clock-check: benches/clock.inc, func_codes.inc and iq_codes.inc match a fresh generation"

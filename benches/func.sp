@@ -17,18 +17,9 @@ vib   vib 0 {vdd}
 ibias vib ibias {ibias}
 vpd   pds 0 pwl(0 {vdd} 2u {vdd} 2.01u 0)
 rpd   pds pd 1k
-vclk  clks 0 pulse(0 {vdd} 0.25u 10n 10n {0.5/fclk-10n} {1/fclk})
+.include $ROOT/benches/clock.inc
 rclk  clks clk 1k
-* codes: 8 (00001000) until 40 us, 255 until 60, 64 (01000000) until 80, 192 (11000000)
-* until 100, 128 (10000000) after
-vd0 d0s 0 pwl(0 0 40u 0 40.01u {vdd} 60u {vdd} 60.01u 0)
-vd1 d1s 0 pwl(0 0 40u 0 40.01u {vdd} 60u {vdd} 60.01u 0)
-vd2 d2s 0 pwl(0 0 40u 0 40.01u {vdd} 60u {vdd} 60.01u 0)
-vd3 d3s 0 pwl(0 {vdd} 60u {vdd} 60.01u 0)
-vd4 d4s 0 pwl(0 0 40u 0 40.01u {vdd} 60u {vdd} 60.01u 0)
-vd5 d5s 0 pwl(0 0 40u 0 40.01u {vdd} 60u {vdd} 60.01u 0)
-vd6 d6s 0 pwl(0 0 40u 0 40.01u {vdd} 100u {vdd} 100.01u 0)
-vd7 d7s 0 pwl(0 0 40u 0 40.01u {vdd} 60u {vdd} 60.01u 0 80u 0 80.01u {vdd})
+.include $ROOT/benches/func_codes.inc
 r0 d0s d0 1k
 r1 d1s d1 1k
 r2 d2s d2 1k

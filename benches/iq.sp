@@ -17,17 +17,9 @@ vib   vib 0 {vdd}
 ibias vib ibias {ibias}
 vpd   pds 0 pwl(0 {vdd} 2u {vdd} 2.01u 0)
 rpd   pds pd 1k
-vclk  clks 0 pulse(0 {vdd} 0.25u 10n 10n {0.5/fclk-10n} {1/fclk})
+.include $ROOT/benches/clock.inc
 rclk  clks clk 1k
-* code 8 (D3) until 45 us, 128 (D7) until 75 us, 255 after
-vd0 d0s 0 pwl(0 0 75u 0 75.01u {vdd})
-vd1 d1s 0 pwl(0 0 75u 0 75.01u {vdd})
-vd2 d2s 0 pwl(0 0 75u 0 75.01u {vdd})
-vd3 d3s 0 pwl(0 {vdd} 45u {vdd} 45.01u 0 75u 0 75.01u {vdd})
-vd4 d4s 0 pwl(0 0 75u 0 75.01u {vdd})
-vd5 d5s 0 pwl(0 0 75u 0 75.01u {vdd})
-vd6 d6s 0 pwl(0 0 75u 0 75.01u {vdd})
-vd7 d7s 0 pwl(0 0 45u 0 45.01u {vdd})
+.include $ROOT/benches/iq_codes.inc
 r0 d0s d0 1k
 r1 d1s d1 1k
 r2 d2s d2 1k

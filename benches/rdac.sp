@@ -4,7 +4,7 @@
 * buffer's input. Prints, as "name = number":
 *   tap_err_lsb     worst |VTAP - code*vref/256| / (vref/256) over codes 0 1 8 64 127 128 192
 *                   254 255, each from a DC operating point with EN high
-*   gain_err_lsb    |VTAP - 255*vref/256| / (vref/256) at code 255 (the cut switch's share)
+*   gain_err_lsb    |VTAP - 255*vref/256| / (vref/256) at code 255 (cut switch and 10 ohm)
 *   tap_inl_lsb     worst distance from the line through codes 8 and 255 over those of the
 *                   points from 8 to 255, in LSB of that line's slope
 *   rpath_mid_kohm  resistance seen back into VTAP at code 128 (a 5 nA probe, DC)

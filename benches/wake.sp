@@ -16,7 +16,7 @@ vib   vib 0 {vdd}
 ibias vib ibias {ibias}
 vpd   pds 0 pwl(0 {vdd} 2u {vdd} 2.01u 0)
 rpd   pds pd 1k
-vclk  clks 0 pulse(0 {vdd} 0.25u 10n 10n {0.5/fclk-10n} {1/fclk})
+.include $ROOT/benches/clock.inc
 rclk  clks clk 1k
 vd0 d0s 0 {vdd}
 vd1 d1s 0 {vdd}

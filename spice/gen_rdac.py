@@ -10,87 +10,94 @@ The block, `.subckt rdac VREF VSS VDD EN D0 D1 D2 D3 D4 D5 D6 D7 VTAP`:
   - 256 rhigh units in series, bottom at VSS; tap k is the node k units above VSS (tap 0 is
     VSS, tap 255 one unit below the top), so VTAP = k/256 * VREF ideally;
   - a binary tree of 510 transmission gates, 8 levels: level 0 next to the string is decoded
-    by D0, level 7 at the output by D7;
+    by D0, level 7 at the output by D7; NMOS bulks at VSS, PMOS wells on the string top;
   - code drivers on VDD: for each bit a NOR2 makes the complement line and a second NOR2 the
     true line, both gated by EN, so that in power-down every gate line is low and no tree
     NMOS has its gate high (see CODE DRIVERS below).
 Device sizes are the named constants below, each with its reason; the reason is repeated as
 a comment in the output. Python 3 standard library only.
+
+Where the figures in the reasons come from: one-device ngspice runs on the kit's models and
+full code sweeps (codes 0..255, DC) of this block, both scratch decks that are not kept;
+benches/rhigh_mm.sp (30 fixed-seed mismatch samples at typ) and benches/rdac.sp at the typ,
+slow and fast corners.
 """
 
 import sys
 
 # ---------------------------------------------------------------------------------------
-# Device sizes. Figures quoted are from one-device ngspice runs on the kit's models and from
-# benches/rhigh_mm.sp and benches/rdac.sp (see the comments for which corner).
-# ---------------------------------------------------------------------------------------
-
-# STRING UNIT (rhigh, 1360 ohm/sq typical; R = 1360 * l / (w - 0.08 um) + 80 ohm*um / w)
+# STRING UNIT: rhigh, 1360 ohm/sq typical; in the kit's model
+# R = 1360 * l / (w - 0.08 um) + 160 ohm*um / w (two heads).
 RU_W = "2u"
 RU_L = "5.4u"
-RU_WHY = ("rhigh w=2u l=5.4u: 3.9 kOhm typical, 256 units = 1.0 MOhm, so the string takes "
-          "about 1 uA from 1.0 V. Width 2 um, not the 1 um minimum of the plan: in the kit's "
-          "mismatch model (smm_rsh = 5 %) the unit's spread falls as 1/sqrt(area); 30 fixed-seed "
-          "samples at typ (benches/rhigh_mm.sp) gave sigma 3.0 % and 3.4 % (two sample sets) "
-          "at w=1u l=2.54u, 1.5 % at w=2u l=5.4u and 0.74 % at w=4u l=11.2u. 1.5 % keeps the string's random INL near "
-          "mid-scale at about 0.12 LSB (1 sigma) for a string area of about 2800 um2")
+RU_WHY = (
+    "rhigh w=2u l=5.4u: 3.9 kOhm typical, 256 units = 1.0 MOhm, so the string takes about "
+    "1 uA from 1.0 V. Width 2 um, not the plan's 1 um: in the kit's mismatch model "
+    "(smm_rsh = 5 %) the unit's spread falls as 1/sqrt(area). 30 fixed-seed samples at typ "
+    "(benches/rhigh_mm.sp) gave sigma 3.0 % and 3.4 % (two sample sets) at w=1u l=2.54u, "
+    "1.5 % at w=2u l=5.4u and 0.74 % at w=4u l=11.2u. 1.5 % puts the string's random INL "
+    "near mid-scale at about 0.12 LSB (1 sigma) and a step's DNL at 0.015 LSB, for a string "
+    "of about 2800 um2 of resistor body")
 
-# CUT SWITCH (PMOS, VREF to string top, well at VDD)
+# CUT SWITCH: PMOS from VREF to the string top, well at VDD.
 CUT_W = "40u"
 CUT_NG = 8
 CUT_L = "0.3u"
-CUT_WHY = ("cut PMOS w=40u (8 fingers) l=0.3u: on with VSG = VREF = 1.0 V, about 150 ohm at "
-           "slow (one-device run), which with the 10 ohm source against the string's "
-           "0.66-1.4 MOhm is a gain error of 0.03-0.07 LSB at code 255 (rdac bench); off in power-down with "
-           "VSG = VREF - VDD, only -0.08 V at 1.08 V. Length 0.3 um, not 0.13: at fast, 85 C and "
-           "1.08 V a 20u/0.13u switch let 6.8 nA through the string in power-down, 40u/0.3u "
-           "lets 1.8 nA at the same on-resistance (one-device runs); at 1.32 V what is left is "
-           "its drain junction, about 0.7 nA")
+CUT_WHY = (
+    "cut PMOS w=40u (8 fingers) l=0.3u: on with VSG = VREF = 1.0 V, about 150 ohm at slow "
+    "(one-device run of 20u/0.3u: 300 ohm); with the 10 ohm source, against the string's "
+    "0.66-1.4 MOhm, that is a gain error of 0.03-0.07 LSB at code 255 (rdac bench). Off in "
+    "power-down with VSG = VREF - VDD, only -0.08 V at 1.08 V. Length 0.3 um, not 0.13: at "
+    "fast, 85 C and 1.08 V a 20u/0.13u switch let 6.8 nA through the string in power-down, "
+    "20u/0.3u 0.9 nA (one-device runs; the rdac bench then reads 1.4 nA from VREF at that "
+    "crossing); at 1.32 V what is left is its drain junction, about 0.7 nA")
 
-# EN INVERTER (drives the cut switch gate and the code drivers' enable input)
+# EN INVERTER: drives the cut switch gate and the code drivers' enable input.
 ENI_NW, ENI_NL = "0.15u", "0.13u"
 ENI_PW, ENI_PL = "0.3u", "0.13u"
-ENI_WHY = ("EN inverter n 0.15u/0.13u, p 0.3u/0.13u: minimum devices; its load is the cut "
-           "switch gate and 16 NOR inputs (about 0.2 pF), tens of ns at most; the kit's lv NMOS leaks "
-           "least at minimum length (its threshold falls with length), and the NMOS is the "
-           "device that is off in power-down")
+ENI_WHY = (
+    "EN inverter n 0.15u/0.13u, p 0.3u/0.13u: minimum devices; its load is the cut switch "
+    "gate and 16 NOR inputs (about 0.2 pF), tens of ns at most. The NMOS is off in "
+    "power-down, and the kit's lv NMOS leaks least at minimum length (its threshold falls "
+    "as its length grows)")
 
-# CODE DRIVERS (two NOR2 per bit)
+# CODE DRIVERS: two NOR2 per bit.
 DRV_NW, DRV_NL = "0.15u", "0.13u"
 DRV_PW, DRV_PL = "0.6u", "0.13u"
 DRV_PEW, DRV_PEL = "0.6u", "1u"
-DRV_WHY = ("code NOR2: n 0.15u/0.13u (two in parallel), p in series: 0.6u/1u on enb (VDD "
-           "side), 0.6u/0.13u on the data input. Each output drives at most 128 NMOS and 128 "
-           "PMOS tree gates (about 0.2 pF) in tens of ns, well inside the microseconds of tree "
-           "settling. In power-down every output is low and both lines of a bit low put every "
-           "tree NMOS off (plain inverters would hold half the tree NMOS gates high: 255 gates "
-           "at about 85 pA of gate tunnelling each at fast, about 22 nA by one-device runs). The "
-           "enb PMOS is then off with up to VDD across it: at 1 um it leaks about 0.16 nA at "
-           "fast, against about 3 nA at 0.13 um (at 0.13 um the block drew 32 nA in "
-           "power-down at fast, code 255; at 1 um, 3.2 nA)")
+DRV_WHY = (
+    "code NOR2: n 0.15u/0.13u (two in parallel); p in series, 0.6u/1u on enb (VDD side) and "
+    "0.6u/0.13u on the data input. Each output drives at most 128 NMOS and 128 PMOS tree "
+    "gates (about 0.2 pF) in tens of ns, well inside the microseconds of tree settling. In "
+    "power-down every output is low, and both lines of a bit low put every tree NMOS off; "
+    "plain inverters would hold half the tree NMOS gates high, 255 gates at about 85 pA of "
+    "gate tunnelling each at fast (about 22 nA, from one-device runs). The enb PMOS is then "
+    "off with up to VDD across it: at 0.13 um the block drew 32 nA in power-down at fast, "
+    "code 255, at 1 um 3.2 nA (DC runs of the block)")
 
-# TRANSMISSION GATES (all 510 alike; NMOS bulk at VSS, PMOS well on the string top)
+# TRANSMISSION GATES: all 510 alike; NMOS bulk at VSS, PMOS well on the string top.
 TG_NW, TG_NL = "0.15u", "0.18u"
 TG_PW, TG_PL = "0.6u", "0.2u"
-TG_WHY = ("TG n 0.15u/0.18u, p 0.6u/0.2u: gate tunnelling against on-resistance at "
-          "mid-scale. The 255 conducting TGs inject gate current into the string where their "
-          "channels sit (1.97 nm oxide): an on NMOS with its channel near 0 V draws, at fast "
-          "(one-device runs), 24 pA at 0.15u/0.15u, 58 pA at this size, 85 pA at 0.15u/0.2u "
-          "and 456 pA at 0.3u/0.3u; the PMOS does the same near VREF at about 25 pA. Full code "
-          "sweeps of the block at fast with wcs resistors (the worst crossing for this) gave "
-          "0.065, 0.094 and 0.12 LSB INL of the taps for NMOS lengths 0.15, 0.18 and 0.2 um; "
-          "0.3u/0.3u gave 0.30 LSB at fast. Against that, the rdac bench at slow reads 1.67, "
-          "1.22 and 1.07 MOhm back into VTAP at mid-scale (string included; budget 2 MOhm, "
-          "and 0.3 pF times 1.67 MOhm times 7.2 is already 3.6 us to 0.1 LSB), so 0.18 um. "
-          "Not longer: the kit's lv NMOS leaks more as its length grows from 0.13 to 2 um "
-          "(its threshold falls with length) and its gate current grows too. Junction areas "
-          "(as/ad/ps/pd) are left at 0: the model then estimates a single-finger device's own "
-          "diffusions")
-TG_WELL_WHY = ("TG PMOS wells on the string top (top, = VREF through the cut switch when on, "
-               "VSS in power-down), not VDD: in power-down their P+ junctions then sit at zero "
-               "bias instead of leaking about 9 pA each from VDD (510 devices, 4.5 nA at fast); "
-               "when on, the well is at or above every tree node, with less body effect and "
-               "less junction leakage into the string than at VDD")
+TG_WHY = (
+    "TG n 0.15u/0.18u, p 0.6u/0.2u: gate tunnelling against on-resistance at mid-scale. The "
+    "255 conducting TGs inject gate current into the string where their channels sit (1.97 "
+    "nm oxide): an on NMOS with its channel near 0 V draws, at fast (one-device runs), 24 pA "
+    "at 0.15u/0.15u, 58 pA at this size, 85 pA at 0.15u/0.2u and 456 pA at 0.3u/0.3u; the "
+    "PMOS does the same near VREF at about 25 pA. Full code sweeps of the block at fast with "
+    "wcs resistors (the worst crossing for this) gave 0.065, 0.094 and 0.12 LSB INL of the "
+    "taps for NMOS lengths 0.15, 0.18 and 0.2 um; 0.3u/0.3u gave 0.30 LSB at fast. Against "
+    "that, the rdac bench at slow reads 1.67, 1.22 and 1.07 MOhm back into VTAP at "
+    "mid-scale, string included (budget 2 MOhm; 0.3 pF times 1.67 MOhm times 7.2 is already "
+    "3.6 us to 0.1 LSB), so 0.18 um. Not longer: the kit's lv NMOS leaks more as its length "
+    "grows from 0.13 to 2 um (its threshold falls with length) and its gate current grows "
+    "too. Junction areas (as/ad/ps/pd) are left at 0: the model then estimates a "
+    "single-finger device's own diffusions")
+TG_WELL_WHY = (
+    "TG PMOS wells on the string top (top: VREF through the cut switch when on, VSS in "
+    "power-down), not on VDD: in power-down their P+ junctions then sit at zero bias instead "
+    "of leaking about 9 pA each from VDD (510 devices, 4.5 nA at fast, from one-device "
+    "runs); when on, the well is at or above every tree node, with less body effect and less "
+    "junction leakage into the string than at VDD")
 
 NBITS = 8
 NTAPS = 1 << NBITS
@@ -98,17 +105,18 @@ NTAPS = 1 << NBITS
 
 def header():
     return [
-        "* rdac -- Nutrad resistor DAC: cut switch, 256-unit rhigh string, 8-level",
-        "* transmission-gate tap tree and EN-gated code drivers.",
         "* GENERATED by spice/gen_rdac.py -- do not edit by hand; change the script and run",
         "* `make rdac` (`make rdac-check` fails when this file differs from a fresh generation).",
+        "*",
+        "* rdac -- Nutrad resistor DAC: cut switch, 256-unit rhigh string, 8-level",
+        "* transmission-gate tap tree and EN-gated code drivers.",
         "*",
         "* Ports: VREF reference (1.0 V), VSS ground and substrate, VDD supply (1.08-1.32 V),",
         "* EN high = on, D0..D7 code at VDD CMOS levels (D0 the LSB), VTAP the selected tap.",
         "* VTAP = code/256 * VREF ideally: tap k is k string units above VSS.",
         "* Power-down (EN low): the cut switch opens the string top, so the string carries no",
         "* current, and every tree gate line is low (all NMOS off, PMOS gates low with every",
-        "* node at or near VSS), so VTAP is left high-impedance near VSS.",
+        "* node at or near VSS), so VTAP is left high-impedance and drifts down to VSS.",
         "* Devices: sg13_lv_nmos / sg13_lv_pmos (d g s b), rhigh (1 2 bulk), from the kit.",
     ]
 
@@ -190,7 +198,8 @@ def netlist():
     out += comment(TG_WELL_WHY)
     for level in range(NBITS):
         nodes = NTAPS >> (level + 1)
-        out.append(f"* level {level}: {nodes} output{'s' if nodes > 1 else ''}, decoded by D{level}")
+        plural = "s" if nodes > 1 else ""
+        out.append(f"* level {level}: {nodes} output{plural}, decoded by D{level}")
         for j in range(nodes):
             y = tree_node(level, j)
             for bit, ng_line, pg_line in ((1, f"sel{level}", f"selb{level}"),

@@ -190,3 +190,66 @@ def test_code_off_the_grid(post, tmp_path):
 def test_falling_output(post, tmp_path):
     sweep(post, tmp_path, 1.0 - LSB * CODES)
     fails(post.run("linearity", tmp_path, "--vref", VREF), "does not rise")
+
+
+# ---- --composed: the taps' sweep and the buffer's sweep, read off one another ----------------
+
+def composed(post, folder, vtap, vin, vout, tap_codes=CODES):
+    post.write(folder / "lin_tap.dat", ["v-sweep", "v(vtap)"], [tap_codes, vtap])
+    post.write(folder / "lin_buf.dat", ["v-sweep", "v(vout)"], [vin, vout])
+
+
+VIN = np.arange(0.0, 1.02, 0.0005)
+
+
+def test_composed_buffer_bow(post, tmp_path):
+    # Ideal taps; the buffer adds a bow of -0.5 LSB at the input level of code 90 (a
+    # parabola in VIN through the levels of codes 8 and 255), and an offset of +1 mV.
+    v8, v255 = 8 * LSB, 255 * LSB
+    top = ((90 * LSB - v8) * (v255 - 90 * LSB))
+    vout = VIN + 0.001 - 0.5 * LSB * (VIN - v8) * (v255 - VIN) / top
+    composed(post, tmp_path, CODES * LSB, VIN, vout)
+    r = post.run("linearity", tmp_path, "--vref", VREF, "--composed")
+    assert r.code == 0, r.err
+    # the parabola's largest departure from the endpoint line is at mid-way, code 131.5
+    mid = (131 * LSB - v8) * (v255 - 131 * LSB) / top
+    assert r["inl_lsb"] == pytest.approx(0.5 * mid, rel=2e-3)
+    assert r["offset_mv"] == pytest.approx(1.0, abs=0.05)
+    assert r["tap_inl_lsb"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_composed_tap_step(post, tmp_path):
+    # A buffer with a gain of exactly 1 and taps with one +0.4 LSB step from code 128 on:
+    # DNL 0.4 at code 128, both in the taps and at the output.
+    vtap = CODES * LSB + 0.4 * LSB * (CODES >= 128)
+    composed(post, tmp_path, vtap, VIN, VIN.copy())
+    r = post.run("linearity", tmp_path, "--vref", VREF, "--composed")
+    assert r.code == 0, r.err
+    assert r["dnl_code"] == 128
+    # the endpoint slope is LSB * (1 + 0.4/247), so the step reads 1.4 / (1 + 0.4/247) - 1
+    assert r["dnl_lsb"] == pytest.approx(1.4 / (1 + 0.4 / 247) - 1, rel=1e-6)
+    assert r["tap_inl_lsb"] == pytest.approx(r["inl_lsb"], rel=1e-6)
+
+
+def test_composed_missing_buffer_file(post, tmp_path):
+    post.write(tmp_path / "lin_tap.dat", ["v-sweep", "v(vtap)"], [CODES, CODES * LSB])
+    r = post.run("linearity", tmp_path, "--vref", VREF, "--composed")
+    assert r.code != 0
+    assert "lin_buf.dat" in r.err
+
+
+def test_composed_buffer_sweep_too_short(post, tmp_path):
+    # the buffer's sweep stops below the top taps: refused, not extrapolated
+    short = VIN[VIN < 0.9]
+    composed(post, tmp_path, CODES * LSB, short, short.copy())
+    r = post.run("linearity", tmp_path, "--vref", VREF, "--composed")
+    assert r.code != 0
+    assert "span" in r.err
+
+
+def test_composed_buffer_sweep_too_coarse(post, tmp_path):
+    coarse = np.arange(0.0, 1.02, 0.005)
+    composed(post, tmp_path, CODES * LSB, coarse, coarse.copy())
+    r = post.run("linearity", tmp_path, "--vref", VREF, "--composed")
+    assert r.code != 0
+    assert "steps" in r.err
