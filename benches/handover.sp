@@ -17,7 +17,7 @@ vin  vsrc 0 0.5
 rin  vsrc inp 10k
 ibias vdd ibias {ibias}
 xbias vdd 0 ibias en clamp vout off offb nb pb vcn vsw bias
-xbuf  vdd 0 inp vout vout off offb nb pb vcn vsw buffer
+xbuf  vdd 0 inp vout vout off offb nb pb vcn vsw en buffer
 cl   vout 0 5p
 rl   vout 0 1meg
 .control

@@ -36,7 +36,7 @@ rl vout 0 1meg
 ibias2 vdd ibias2 {ibias}
 vsep  inp2 0 0.5
 xbias2 vdd 0 ibias2 en clamp vout2 off2 offb2 nb2 pb2 vcn2 vsw2 bias
-xbuf2  vdd 0 inp2 vout2 vout2 off2 offb2 nb2 pb2 vcn2 vsw2 buffer
+xbuf2  vdd 0 inp2 vout2 vout2 off2 offb2 nb2 pb2 vcn2 vsw2 en buffer
 cl2 vout2 0 5p
 rl2 vout2 0 1meg
 .control

@@ -21,10 +21,11 @@
 * Drains: M1P and M2P (driven by INP) into F1, the output side of the fold (also its CC node);
 *   M1N and M2N into F2.
 *
-* Ports: VDD VSS INP INN F1 F2 PB VSW
+* Ports: VDD VSS INP INN F1 F2 PB VSW EN
 *   PB  : PMOS mirror line from bias (0.2 uA per W/L = 4/10 device)
 *   VSW : switch gate from bias
-.subckt buf_in VDD VSS INP INN F1 F2 PB VSW
+*   EN  : high = on; low holds the pair-2 feed's mirror gate at VDD (power-down)
+.subckt buf_in VDD VSS INP INN F1 F2 PB VSW EN
 * --- pair 1 and its tail
 XMT1  s1 PB VDD VDD   sg13_lv_pmos w=4u l=10u ng=1   $ 0.2 uA tail, long L for output resistance, copy of bias's 4/10 diode
 XM1P  F1 INP s1 s1    sg13_lv_pmos w=10u l=2u ng=1   $ 0.1 uA each: weak inversion (gm/I ~ 1/(n U_T)); 20 um2 -> sigma dVth 0.5 mV;
@@ -40,6 +41,8 @@ XMN3  x swd VSS VSS   sg13_lv_nmos w=1u l=10u ng=1   $ level-shifter sink, 0.05 
 XMP0  p2d p2d VDD VDD sg13_lv_pmos w=2u l=10u ng=1   $ PMOS diode, 0.1 uA
 XMP1  s2 p2d VDD VDD  sg13_lv_pmos w=28u l=10u ng=14 $ 14 units = 1.4 uA into S2 (pair 2 + replica + MB)
 XMP2  WR p2d VDD VDD  sg13_lv_pmos w=1u l=10u ng=1   $ 0.05 uA through MA
+XMPPD p2d EN VDD VDD  sg13_lv_pmos w=1u l=0.5u ng=1  $ power-down: p2d to VDD, or MP1 copies 14 x MN1's leakage
+*                                                      into pair 2 (73 nA at fast; docs/failures.md)
 * --- pair 2: bulk-driven, each device in its own n-well (well = input)
 XM2P  F1 G2 s2 INP    sg13_lv_pmos w=50u l=2u ng=5   $ 0.625 uA, 100 um2 (>= 80 um2, DR2 offset budget)
 XM2N  F2 G2 s2 INN    sg13_lv_pmos w=50u l=2u ng=5   $ matched to M2P

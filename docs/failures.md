@@ -26,15 +26,25 @@ Each: symptom, cause, fix. Runs on the schematic, `signoff sim` at one corner.
   the first edge, "trouble with node vref". Cause, in part: the 10 ohm source with no
   capacitance made a stiff node. Fix: 100 pF at the pin on the bench side (a reference's
   decoupling). The string alone then runs with gear.
-- **Macro transient stops at clock edges.** Symptom: wake, iq, ipd, func and seqcheck stop with
-  "timestep too small" near clock edges (the solution turns NaN), with gear or trap; with
-  trtol = 1 the macro runs, but ~25 s of CPU per simulated us. Cause: not found yet. Open
-  (signoff/pending).
-- **Linearity sweep too slow.** Symptom: one DC sweep of the analog top needs gmin stepping at
-  almost every code, ~12 s a code (string with plain resistors: the same), while the string alone
-  (~0.8 s a code) and the buffer alone (~0.15 s a code) are quick. Cause: not found yet; the
-  tree and the buffer's high-gain loop together defeat Newton's steps. KLU, itl2 = 500 and
-  2000, gmin = 1e-10, rshunt did not help enough. Open (signoff/pending).
+- **Macro transient stops at clock and code edges.** Symptom: wake, iq, ipd, func and seqcheck
+  stopped with "timestep too small" near clock edges (the solution turns NaN), with gear or
+  trap, and func again at its first code change. Cause, in part: a square root of a negative
+  number inside the kit's compiled PSP model during a Newton iteration at an edge taken in a
+  long step (found with a floating-point trap on one flip-flop). Fix: every bench-side digital
+  edge is written as ten 1 ns PWL segments (breakpoints), typed out by benches/gen_edges.py; the
+  clock runs the 30 periods the wake-up needs and then stops, which also cuts the edges' time
+  points (a 45 us wake went from ~6 to ~5 min; the whole macro costs ~14 ms of CPU per Newton
+  iteration). seqcheck keeps trtol = 1 as well.
+- **Linearity sweep too slow, then not converging.** Symptom: one DC sweep of the analog top
+  needed gmin stepping at almost every code, ~12 s a code (the same with plain resistors in the
+  string), while the string alone and the buffer alone sweep quickly; with both halves in one
+  deck and either one powered down, the sweep did not converge at slow. KLU, itl2 = 500 and
+  2000, gmin = 1e-10, rshunt and a smooth code decoder did not help. Cause: not found; the tree
+  on the buffer's input (a gate and a pair-2 well) defeats Newton's steps. Fix in the bench:
+  the linearity bench is a command bench with two decks, the string and tree alone (KLU), then
+  the buffer alone, read off one another by post/linearity.py --composed; the buffer's input
+  draws no DC current, and benches/lincheck.sp holds the composition to the connected top at
+  five codes (project row lincheck_top: 0.00014 LSB at typ).
 
 ## Sequencer
 - **Gate netlist alone stops at clock edges.** Symptom: benches/seqcheck.sp stopped with
@@ -50,3 +60,13 @@ Each: symptom, cause, fix. Runs on the schematic, `signoff sim` at one corner.
   trtol = 1; with both it completed at typ, slow and fast in plain ngspice runs built like
   signoff's (about 3 min a corner). Not yet tried on the macro benches; seqcheck is not yet listed
   in signoff/nutrad.toml.
+
+## Power-down
+- **ipd 140.5 nA at fast (limit 100 nA).** The devices' own currents in a DC operating point
+  in power-down at fast (ngspice `show`): the pair-2 feed MP1 carried 73 nA, 14 x the leakage
+  of MN1 that its diode MP0 passed, since p2d floated. Fix: MPPD holds p2d at VDD when EN is low
+  (117 nA left in that operating point). The rest is mostly NMOS leakage of the long (L = 6-10
+  um) devices with VDD across them: the fold stack MC1/MS1 under O1 held at VDD by MOFF (31
+  nA), MNB1 under PB held at VDD (12.5 nA), the EN inverter (12 nA), the clamp carrying the
+  output device's leakage (15 nA). In this kit the lv NMOS leaks more as L grows. Open:
+  stacked off-switches in those paths are the next step (signoff/pending).
