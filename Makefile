@@ -5,6 +5,7 @@
 #                   both codes. (The whole-macro function bench does not run through yet:
 #                   signoff/pending.)
 #   make test       the tests of the project's own measurement scripts (pytest)
+#   make opt        the buffer's and bias's operating points at typical -> docs/buffer_op.md
 #   make signoff    signoff run on every configuration in signoff/ (minutes)
 #
 # Needs: $PDK_ROOT with ihp-sg13g2, yosys (read_slang built in), ngspice, python3 with numpy
@@ -16,7 +17,7 @@ SIGNOFF ?= signoff
 .DEFAULT_GOAL := all
 include mk/*.mk
 
-.PHONY: all dac test signoff clean clock clock-check
+.PHONY: all dac test opt signoff clean clock clock-check
 all: seq dac
 
 STEP_DAT = build/signoff/nutrad.sim.step/spec/step/typ/step.dat
@@ -29,6 +30,10 @@ dac: seq
 
 test:
 	$(PYTHON) -m pytest -q tests
+
+opt:
+	$(SIGNOFF) sim signoff/nutrad.toml opt --corner typ
+	$(PYTHON) post/op_table.py build/signoff/nutrad.sim.opt/spec/opt/typ > docs/buffer_op.md
 
 signoff: seq
 	@for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; \

@@ -1,0 +1,25 @@
+* Nutrad -- operating points of the buffer and bias (for docs/buffer_op.md, `make opt`)
+* The buffer in unity gain into 5 pF || 1 MOhm, input from a source at 0.3 V (pair 1 carries
+* the tail) and at 0.9 V (pair 2 carries it), EN high, CLAMP low. After each operating point
+* ngspice lists every MOS device's ids, vgs, vds and vdss (`show`); post/op_table.py turns the
+* log into a table of each device's region and margin to saturation.
+.include $ROOT/spice/buffer.sp
+vdd   vdd 0 {vdd}
+ven   en 0 {vdd}
+vcl   clamp 0 0
+vin   inp 0 0.3
+ibias vdd ibias {ibias}
+xbias vdd 0 ibias en clamp vout off offb nb pb vcn vsw bias
+xbuf  vdd 0 inp vout vout off offb nb pb vcn vsw en buffer
+cl vout 0 5p
+rl vout 0 1meg
+.control
+foreach lev 0.3 0.9
+  alter vin dc = $lev
+  op
+  echo "operating point at vin = $lev"
+  show all : ids vgs vds vdss gm
+  echo "end of operating point"
+end
+.endc
+.end
