@@ -16,10 +16,13 @@
 * went into triode there; docs/failures.md). Long loads (L = 8 um) keep the mirror's error
 * from the O1 - OL difference below ~1 nA (~0.3 mV at the input).
 *
-* Ports: VDD VSS F1 F2 O1 NB VCN
-.subckt buf_fold VDD VSS F1 F2 O1 NB VCN
-XMS1  F1 NB VSS VSS   sg13_lv_nmos w=16u l=10u ng=2  $ 0.8 uA (4 x bias diode 4/10); 160 um2 for matching (DR2)
-XMS2  F2 NB VSS VSS   sg13_lv_nmos w=16u l=10u ng=2  $ matched to MS1
+* Ports: VDD VSS F1 F2 O1 NB VCN EN (EN low opens the sinks' stack switches: power-down)
+.subckt buf_fold VDD VSS F1 F2 O1 NB VCN EN
+XMS1  F1 NB s1 VSS    sg13_lv_nmos w=16u l=10u ng=2  $ 0.8 uA (4 x bias diode 4/10); 160 um2 for matching (DR2)
+XMW1  s1 EN VSS VSS   sg13_lv_nmos w=4u l=0.13u ng=1  $ power-down stack: O1 is held at VDD, and MC1/MS1 alone leaked 31 nA
+*                                                     at fast; on, ~1 kOhm (0.8 mV)
+XMS2  F2 NB s2 VSS    sg13_lv_nmos w=16u l=10u ng=2  $ matched to MS1
+XMW2  s2 EN VSS VSS   sg13_lv_nmos w=4u l=0.13u ng=1  $ matched to MW1
 XMC1  O1 VCN F1 VSS   sg13_lv_nmos w=16u l=6u ng=2   $ cascode, 0.2..0.7 uA; L = 6 um: little DIBL, so F1 = F2 although O1 != OL
 XMC2  ol VCN F2 VSS   sg13_lv_nmos w=16u l=6u ng=2   $ matched to MC1
 XMPL1 O1 ol VDD VDD   sg13_lv_pmos w=20u l=8u ng=2   $ mirror load, 0.2..0.7 uA; 160 um2 for matching (DR2)

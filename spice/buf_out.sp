@@ -14,7 +14,7 @@
 XMO    VOUT O1 VDD VDD  sg13_lv_pmos w=20u l=0.5u ng=4 $ 1.2..2.2 uA in weak inversion: most gm per uA
 XMSNK  VOUT nbo VSS VSS sg13_lv_nmos w=24u l=10u ng=6  $ 1.2 uA (6 x bias diode 4/10); weak inversion, saturated down to ~0.1 V
 XCC1   CC VOUT cap_cmim w=31.6u l=31.6u                 $ 1.5 pF: gm1 ~ 3 uS -> UGF ~ 0.3 MHz; top plate on CC, bottom on the driven VOUT
-XMOFF  O1 OFFB VDD VDD  sg13_lv_pmos w=1u l=0.5u ng=1  $ OFF: output device dark
-XMPASS nbo OFFB NB VSS  sg13_lv_nmos w=1u l=0.5u ng=1  $ passes NB to the sink while on
-XMGND  nbo OFF VSS VSS  sg13_lv_nmos w=1u l=0.5u ng=1  $ OFF: sink gate to VSS
+XMOFF  O1 OFFB VDD VDD  sg13_lv_pmos w=0.3u l=0.5u ng=1 $ OFF: output device dark
+XMPASS nbo OFFB NB VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 $ passes NB to the sink while on
+XMGND  nbo OFF VSS VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 $ OFF: sink gate to VSS (minimum NMOS: least gate leakage)
 .ends buf_out

@@ -68,5 +68,8 @@ Each: symptom, cause, fix. Runs on the schematic, `signoff sim` at one corner.
   (117 nA left in that operating point). The rest is mostly NMOS leakage of the long (L = 6-10
   um) devices with VDD across them: the fold stack MC1/MS1 under O1 held at VDD by MOFF (31
   nA), MNB1 under PB held at VDD (12.5 nA), the EN inverter (12 nA), the clamp carrying the
-  output device's leakage (15 nA). In this kit the lv NMOS leaks more as L grows. Open:
-  stacked off-switches in those paths are the next step (signoff/pending).
+  output device's leakage (15 nA), and gate leakage of the power-down switches whose gates sit
+  at VDD. In this kit the lv NMOS leaks more as L grows. Fix: minimum-size NMOS (0.15/0.13 um)
+  for the logic and the power-down switches, PMOS W = 0.3 um, and an NMOS switch on EN in
+  series with each fold sink (MW1, MW2) and with the bias mirrors MNB1, MNB2 (stacks): 27.5 nA
+  from VDD in the same operating point.
