@@ -38,11 +38,18 @@ meas tran ion avg itot from=30u to=40u
 meas tran ioff avg itot from=60u to=80u
 meas tran idig avg i(vdvdd) from=60u to=80u
 meas tran vout_on find v(vout) at=39u
-let pd = ioff*1e9
-let on = ion*1e6
-let dig = -idig*1e9
-echo "ipd_na = $&pd"
-echo "ion_ua = $&on"
-echo "idvdd_na = $&dig"
+* print only from a record that reached its end: a transient stopped early leaves the window
+* empty, and an average of nothing must not read as zero current
+let tend = time[length(time) - 1]
+if tend > 79.9e-6
+  let pd = ioff*1e9
+  let on = ion*1e6
+  let dig = -idig*1e9
+  echo "ipd_na = $&pd"
+  echo "ion_ua = $&on"
+  echo "idvdd_na = $&dig"
+else
+  echo "ipd: the transient stopped at $&tend s, before the power-down window: no figure"
+end
 .endc
 .end
