@@ -11,8 +11,8 @@ driven at its wells, and a replica holds that pair's wells a fixed reverse bias 
 sources. Targets: 1 LSB INL from 31 mV to 996 mV, under 9 uA, wake-up within 30 us.
 
 **State: first cut of every analog block and the sequencer, on schematics, not yet signed
-off.** The linearity sweep and the macro transients (wake, iq, ipd, func) do not run through
-yet; see the table and `signoff/pending`.
+off.** The whole DAC with its sequencer converts within 0.05 LSB at typical (func_typ met); the
+macro transients do not yet run through at every corner; see the table and `signoff/pending`.
 
 ## Block diagram
 
@@ -59,38 +59,43 @@ pending list).
 
 ## Results
 
-Every figure is from the schematic (no block is drawn yet), printed by `signoff sim
-signoff/nutrad.toml BENCH --corner C` on 2026-12-25; none comes from an extracted layout or
-the model. "-" means not run.
+Every figure is from the schematic (no block is drawn yet), from `signoff run
+signoff/nutrad.toml` in `.ci/run` on a clean clone on 2026-12-25 (spec/values.csv); none comes
+from an extracted layout or the model. "-" means no figure (the run does not go through).
 
 | row | limit | typ | slow | fast | bench | status |
 |---|---|---|---|---|---|---|
-| inl (LSB) | <= 1 | - | - | - | linearity | pending: the DC sweep does not fit the budget |
-| dnl (LSB, 30 samples) | <= 1 | - | | | linearity | pending |
-| offset sigma (mV, 30 samples) | <= 6 | 2.42 | | | offset | met (nominal run 0.43 mV) |
-| ugf_flat (%) | <= 20 | 14.1 | 15.0 | 22.9 | loop | fast missed, pending |
-| pm (deg) | >= 55 | 68.6 | 71.1 | 66.9 | loop | met |
-| settle (us) | <= 15 | 8.55 | 8.86 | 3.49 | step | met |
-| wake (us) | <= 30 | - | - | - | wake | pending: macro transient stops |
-| iq (uA) | <= 9 | - | | | iq | pending |
-| ipd (nA) | <= 100 | | | - | ipd | pending |
-| func_typ, func (LSB) | <= 1 | - | - | - | func | pending |
-| handover_vbs (mV, project) | >= 0 | 55.4 | 32.8 | 81.3 | handover | met |
+| inl (LSB) | <= 1 | 0.063 | 0.064 | 0.319 | linearity | met |
+| dnl (LSB, worst of 30 samples) | <= 1 | 0.062 | | | linearity | met |
+| offset sigma (mV, 30 samples) | <= 6 | 2.76 | | | offset | met |
+| ugf_flat (%) | <= 20 | 14.1 | 25.2 | 22.6 | loop | slow and fast missed, pending |
+| pm (deg) | >= 55 | 68.6 | 71.1 | 66.2 | loop | met |
+| settle (us) | <= 15 | 8.56 | 8.88 | 3.38 | step | met (6 us stretch missed at typ and slow) |
+| wake (us) | <= 30 | 21.5 | - | - | wake | typ met; pending at slow and fast |
+| iq (uA, worst of codes 8, 128, 255) | <= 9 | 6.80 | | | iq | met |
+| ipd (nA) | <= 100 | | | - | ipd | pending (27.5 nA in a DC operating point) |
+| func_typ (LSB) | <= 1 | 0.052 | | | func | met |
+| func (LSB) | <= 1 | 0.052 | - | 0.29 | func | pending at slow |
 | model_inl, seq_*, flow_* | | | | | | not built, pending |
+| handover_vbs (mV, project) | >= 0 | 55.4 | 32.8 | 82.6 | handover | met |
+| wake_ready_err (LSB, project) | <= 0.5 | 0.13 | - | - | wake | typ met; pending |
+| lincheck_top (LSB, project) | <= 0.05 | 0.0001 | | 0.0002 | lincheck | met (slow pending) |
 
-Loop gain at 10 Hz (loop bench): 39.7 dB at code 8 and 75.8 dB at code 255 (typ), short of the
-72 dB planned at code 8: the output sink leaves saturation at 31 mV.
+Wake overshoot (stretch, project): 6.7 LSB at code 8, typ (printed, gates nothing). Loop gain
+at 10 Hz: 39.7 dB at code 8, 75.8 dB at code 255 (typ): the output sink leaves saturation at
+31 mV. The buffer's and bias's operating points at typical are in docs/buffer_op.md (`make opt`).
 
-CPU time per bench and corner (one ngspice thread): gmb < 1 s, handover ~2 s, loop ~75 s,
-step 27-42 s, offset ~15 s a sample. `.ci/run` in a clean clone with an empty HOME: 3 min 39 s on 8 cores, ending SIGNOFF OPEN.
+CPU time per run (one ngspice thread): gmb, handover a few s; step 30-45 s; loop ~75 s;
+linearity ~1 min (each of 30 samples too); offset ~15 s a sample; lincheck ~5 min; iq, ipd,
+func ~6 min; wake ~15 min a corner. `.ci/run` in a clean clone with an empty HOME took 24 min
+on 8 cores.
 
 ## Set-up
 
     make          # builds the sequencer netlist, runs the main job: the DAC at typical
     make test     # the tests of the measurement scripts
 
-The main job runs the function bench at typical and prints VOUT against code; it does not run
-through yet (pending). `signoff` is a required tool (the project's sign-off); the README's test
+The main job runs the step bench at typical and prints VOUT at codes 64 and 192. `signoff` is a required tool (the project's sign-off); the README's test
 command is `./test.sh` (pytest, then `signoff run` whole on every configuration in signoff/,
 then the pending list), which `.ci/run` calls after installing what it needs. The last line of
 `signoff run` decides: **only SIGNOFF PASS is signed off**; SIGNOFF OPEN means every failure is
