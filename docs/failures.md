@@ -73,3 +73,9 @@ Each: symptom, cause, fix. Runs on the schematic, `signoff sim` at one corner.
   for the logic and the power-down switches, PMOS W = 0.3 um, and an NMOS switch on EN in
   series with each fold sink (MW1, MW2) and with the bias mirrors MNB1, MNB2 (stacks): 27.5 nA
   from VDD in the same operating point.
+- **Macro operating point fails at slow.** Symptom: wake and func at slow, and lincheck at slow,
+  stop before the transient: gmin stepping, source stepping and the transient operating point
+  all fail (the analog top with everything powered down, at -20 C, has nodes held only by
+  leakage). Open. Next: start the macro benches from zero with the supplies ramped over 1 us and
+  PD high (the power-up rule), with `uic`, and write PD's edges in 1 ns segments as well (the
+  ipd record stops at PD's rising edge at fast).
