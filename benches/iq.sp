@@ -41,21 +41,28 @@ meas tran i8 avg itot from=35u to=45u
 meas tran i128 avg itot from=65u to=75u
 meas tran i255 avg itot from=95u to=105u
 meas tran idig avg i(vdvdd) from=95u to=105u
-let a8 = i8*1e6
-let a128 = i128*1e6
-let a255 = i255*1e6
-let worst = a8
-if a128 > worst
-  let worst = a128
+* print only from a record that reached its end: a transient stopped early leaves the windows
+* empty, and an average of nothing must not read as a current (as in benches/ipd.sp)
+let tend = time[length(time) - 1]
+if tend > 104.9e-6
+  let a8 = i8*1e6
+  let a128 = i128*1e6
+  let a255 = i255*1e6
+  let worst = a8
+  if a128 > worst
+    let worst = a128
+  end
+  if a255 > worst
+    let worst = a255
+  end
+  let dig = -idig*1e6
+  echo "iq_ua = $&worst"
+  echo "iq_ua_8 = $&a8"
+  echo "iq_ua_128 = $&a128"
+  echo "iq_ua_255 = $&a255"
+  echo "idvdd_ua = $&dig"
+else
+  echo "iq: the transient stopped at $&tend s, before the last window: no figure"
 end
-if a255 > worst
-  let worst = a255
-end
-let dig = -idig*1e6
-echo "iq_ua = $&worst"
-echo "iq_ua_8 = $&a8"
-echo "iq_ua_128 = $&a128"
-echo "iq_ua_255 = $&a255"
-echo "idvdd_ua = $&dig"
 .endc
 .end
