@@ -8,6 +8,9 @@
 .include $ROOT/spice/buffer.sp
 .include $ROOT/spice/nutrad_analog.sp
 .include $ROOT/spice/nutrad.sp
+* In power-down the tap tree's inner nodes are held by leakage alone, and the operating point
+* at slow failed without a DC path there. 1 pS to ground on every node, ngspice's own gmin.
+.option rshunt=1e12
 vdd   vdd 0 {vdd}
 vdvdd dvdd 0 {vdd}
 vref  vrefs 0 {vref}
@@ -37,7 +40,6 @@ crdy ready 0 20f
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-option klu
 save vout ready code
 tran 20n 120u 0 100n
 wrdata func.dat v(vout) v(ready) v(code)

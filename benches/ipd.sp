@@ -5,6 +5,9 @@
 .include $ROOT/spice/buffer.sp
 .include $ROOT/spice/nutrad_analog.sp
 .include $ROOT/spice/nutrad.sp
+* In power-down the tap tree's inner nodes are held by leakage alone, and the operating point
+* at slow failed without a DC path there. 1 pS to ground on every node, ngspice's own gmin.
+.option rshunt=1e12
 vdd   vdd 0 {vdd}
 vdvdd dvdd 0 {vdd}
 vref  vrefs 0 {vref}
@@ -12,7 +15,7 @@ rref  vrefs vref 10
 cref  vref 0 100p
 vib   vib 0 {vdd}
 ibias vib ibias {ibias}
-vpd   pds 0 pwl(0 {vdd} 2u {vdd} 2.01u 0 40u 0 40.01u {vdd})
+.include $ROOT/benches/ipd_pd.inc
 rpd   pds pd 1k
 .include $ROOT/benches/clock.inc
 rclk  clks clk 1k
@@ -30,7 +33,6 @@ cl vout 0 5p
 rl vout 0 1meg
 crdy ready 0 20f
 .control
-option klu
 save vout ready i(vdd) i(vref) i(vdvdd)
 tran 20n 80u 0 100n
 let itot = -(i(vdd) + i(vref))

@@ -8,6 +8,9 @@
 .include $ROOT/spice/buffer.sp
 .include $ROOT/spice/nutrad_analog.sp
 .include $ROOT/spice/nutrad.sp
+* In power-down the tap tree's inner nodes are held by leakage alone, and the operating point
+* at slow failed without a DC path there. 1 pS to ground on every node, ngspice's own gmin.
+.option rshunt=1e12
 vdd   vdd 0 {vdd}
 vdvdd dvdd 0 {vdd}
 vref  vrefs 0 {vref}
@@ -33,7 +36,6 @@ cl vout 0 5p
 rl vout 0 1meg
 crdy ready 0 20f
 .control
-option klu
 save vout ready i(vdd) i(vref) i(vdvdd)
 tran 20n 105u 0 100n
 let itot = -(i(vdd) + i(vref))

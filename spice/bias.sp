@@ -4,7 +4,7 @@
 * The bench current (200 nA into IBIAS) is sunk by the NMOS diode MNB0; every line is a
 * mirror of it, so the block is not self-biased and needs no start-up circuit.
 *   NB  : NMOS mirror gate (L = 10 um family, 0.2 uA per W/L = 4/10).
-*   PB  : PMOS mirror gate (0.2 uA per W/L = 4/10), pair 1's tail.
+*   PB  : PMOS mirror gate (0.2 uA per W/L = 4), pair 1's tail.
 *   VSW : VDD - Vsg of the dense PMOS diode MSWD; the hand-over of buf_in sits near it, and
 *         it follows VDD so that pair 1's tail stays saturated at the low supply.
 *   VCN : NMOS cascode gate: a diode at the cascodes' density plus an rhigh drop (~0.18 V).
@@ -23,7 +23,7 @@ XMNPD  NB enb VSS VSS      sg13_lv_nmos w=0.15u l=0.13u ng=1 $ off: NB to VSS (b
 * --- PMOS line
 XMNB1  PB NB sb1 VSS      sg13_lv_nmos w=4u l=10u ng=1    $ 0.2 uA
 XMSB1  sb1 EN VSS VSS     sg13_lv_nmos w=2u l=0.13u ng=1   $ off: stacks MNB1 (12 nA of leakage at fast with PB at VDD)
-XMPB0  PB PB VDD VDD       sg13_lv_pmos w=4u l=10u ng=1    $ PMOS diode, 0.2 uA
+XMPB0  PB PB VDD VDD       sg13_lv_pmos w=8u l=2u ng=1     $ PMOS diode, 0.2 uA on W/L 4: weak inversion, as pair 1's tail that copies it
 XMPPD  PB EN VDD VDD       sg13_lv_pmos w=0.3u l=0.5u ng=1 $ off: PB to VDD
 * --- switch line: VSW = VDD - Vsg(MSWD). MSWD has the switch's L (2 um) at 33 x its current
 * --- density, so pair 1's tail keeps VDD - VSW - Vsg(switch) = n U_T ln 33 ~ 4.5 U_T of
@@ -35,7 +35,7 @@ XMSPD  VSW EN VDD VDD      sg13_lv_pmos w=0.3u l=0.5u ng=1 $ off: VSW to VDD
 * --- NMOS cascode line: VCN = Vgs(MNCD, the cascodes' L and density) + 0.1 uA x 1.4 MOhm,
 * --- so the folding nodes sit ~0.14 V up (0.11..0.18 V over rhigh's corners): sinks saturated,
 * --- and pair 1's drains keep ~0.1 V at 0.05 V in.
-XMPB1  VCN PB VDD VDD      sg13_lv_pmos w=2u l=10u ng=1    $ 0.1 uA (half of the 4/10 diode)
+XMPB1  VCN PB VDD VDD      sg13_lv_pmos w=4u l=2u ng=1     $ 0.1 uA (half of the PB diode)
 XRCN   VCN vcnd VSS rhigh w=0.5u l=47u b=9                 $ 1.4 MOhm (1020 squares, folded in 10 legs)
 XMNCD  vcnd vcnd VSS VSS   sg13_lv_nmos w=2.4u l=6u ng=1   $ cascodes' L and density: 0.1 uA on 0.4 sq = 0.7 uA on MC's 2.7 sq
 XMCNPD VCN enb VSS VSS     sg13_lv_nmos w=0.15u l=0.13u ng=1 $ off: VCN to VSS

@@ -5,5 +5,5 @@
 .subckt buffer VDD VSS INP INN VOUT OFF OFFB NB PB VCN VSW EN
 xin   VDD VSS INP INN f1 f2 PB VSW EN    buf_in
 xfold VDD VSS f1 f2 o1 NB VCN EN         buf_fold
-xout  VDD VSS o1 f1 VOUT OFF OFFB NB     buf_out
+xout  VDD VSS o1 f1 VOUT OFF OFFB NB EN    buf_out
 .ends buffer

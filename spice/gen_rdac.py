@@ -13,7 +13,8 @@ The block, `.subckt rdac VREF VSS VDD EN D0 D1 D2 D3 D4 D5 D6 D7 VTAP`:
     by D0, level 7 at the output by D7; NMOS bulks at VSS, PMOS wells on the string top;
   - code drivers on VDD: for each bit a NOR2 makes the complement line and a second NOR2 the
     true line, both gated by EN, so that in power-down every gate line is low and no tree
-    NMOS has its gate high (see CODE DRIVERS below).
+    NMOS has its gate high (see CODE DRIVERS below); in power-down a small NMOS on enb holds
+    the node inside each complement NOR's PMOS stack at VSS.
 Device sizes are the named constants below, each with its reason; the reason is repeated as
 a comment in the output. Python 3 standard library only.
 
@@ -74,6 +75,15 @@ DRV_WHY = (
     "gate tunnelling each at fast (about 22 nA, from one-device runs). The enb PMOS is then "
     "off with up to VDD across it: at 0.13 um the block drew 32 nA in power-down at fast, "
     "code 255, at 1 um 3.2 nA (DC runs of the block)")
+
+# STACK PULL-DOWN: one per selb NOR, on the node between its two series PMOS.
+DRV_KW, DRV_KL = "0.15u", "0.13u"
+DRV_K_WHY = (
+    "stack pull-down n 0.15u/0.13u on enb, one per selb NOR: in power-down with D<k> high "
+    "both series PMOS of that NOR are off and the node between them was held by nothing but "
+    "their leakage; the macro's operating point at slow then failed at codes 255 and 176 "
+    "(gmin and source stepping and the transient op) and converged with these in place "
+    "(doc/failures.md). Off in operation (enb low); minimum NMOS, least leakage in this kit")
 
 # TRANSMISSION GATES: all 510 alike; NMOS bulk at VSS, PMOS well on the string top.
 TG_NW, TG_NL = "0.15u", "0.18u"
@@ -185,6 +195,9 @@ def netlist():
             out.append(nmos(f"m{name}_ne", y, "enb", "VSS", DRV_NW, DRV_NL))
             out.append(pmos(f"m{name}_pe", f"{name}_s", "enb", "VDD", DRV_PEW, DRV_PEL))
             out.append(pmos(f"m{name}_pa", y, a, f"{name}_s", DRV_PW, DRV_PL))
+    out += comment(DRV_K_WHY)
+    for k in range(NBITS):
+        out.append(nmos(f"mnb{k}_pk", f"nb{k}_s", "enb", "VSS", DRV_KW, DRV_KL))
 
     out.append("")
     out.append("* ---- string: unit k from tap k+1 (pin 1) down to tap k (pin 2), bulk at VSS")
