@@ -73,13 +73,26 @@ def run_all(decks):
 
 
 def post(script, *arguments):
-    """Run post/<script>.py, pass its figures through, and raise DeckError if it fails."""
+    """Run post/<script>.py, pass its figures through and return them (name: value); raise
+    DeckError if it fails."""
     done = subprocess.run([sys.executable, str(ROOT / "post" / f"{script}.py"), *arguments],
                           capture_output=True, text=True)
     sys.stderr.write(done.stderr)
     if done.returncode != 0:
         raise DeckError(f"post/{script}.py failed")
     sys.stdout.write(done.stdout)
+    figures = {}
+    for line in done.stdout.splitlines():
+        name, _, value = line.partition(" = ")
+        figures[name.strip()] = float(value)
+    return figures
+
+
+def hand_over_code():
+    """The code at the start of the buffer's hand-over at this corner: the handover deck's
+    sweep, read by post/handover_code.py (figures vin_ho_v and code_ho, printed too)."""
+    folder = run_all([Deck("handover.sp", "run_handover.sp", "handover_op.dat")])
+    return int(post("handover_code", str(folder))["code_ho"])
 
 
 def main(name, body):

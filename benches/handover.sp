@@ -8,6 +8,10 @@
 *   vsd_tail1_min_mv : least source-drain voltage of pair 1's tail (DR4)
 *   vos_span_mv      : spread of VOUT - VIN over 0.05 V .. 1.0 V (systematic offset step)
 *   vin_half_v       : input level where the switch carries half the tail (hand-over centre)
+*   vbs_all_min_mv   : least well-to-source voltage of pair 2 over the whole range (negative:
+*                      forward), and ijunc_pa, the junction current of a lone pair-2 device
+*                      (gate, source and drain tied) with its well that far from its source
+*   vbs_pd_mv        : the same in power-down (EN low, input at 0 V)
 .include $ROOT/spice/buffer.sp
 .param vlo=0.05
 vdd  vdd 0 {vdd}
@@ -20,6 +24,10 @@ xbias vdd 0 ibias en clamp vout off offb nb pb vcn vsw bias
 xbuf  vdd 0 inp vout vout off offb nb pb vcn vsw en buffer
 cl   vout 0 5p
 rl   vout 0 1meg
+* PROBE: a pair-2 device alone, for its junction current
+vps  ps 0 0.3
+vpw  pw 0 0.3
+xprobe ps ps ps pw sg13_lv_pmos w=50u l=2u ng=5
 .control
 op
 let vtop = v(vdd) - 0.05
@@ -46,9 +54,24 @@ let vosb = vos*inr + 10*(1-inr)
 let span = 1000*(vecmax(vosa) - vecmin(vosb))
 echo "vos_span_mv = $&span"
 meas dc vin_pair2_v find vin when vswd=swmax-0.08 cross=1
+let vball = 1000*(vecmin(vbsp) lt vecmin(vbsn) ? vecmin(vbsp) : vecmin(vbsn))
+echo "vbs_all_min_mv = $&vball"
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
 wrdata handover_op.dat vsdt vbsp vos vswd v(xbuf.xin.g2) v(xbuf.xin.wr) v(xbuf.xin.x) v(xbuf.f1) v(xbuf.f2) v(xbuf.o1) v(vsw) v(vcn) v(nb) v(pb) v(xbuf.xin.s1) v(xbuf.xin.s2) v(xbuf.xfold.ol)
+let wprobe = 0.3 + vball/1000
+set wprobes = "$&wprobe"
+alter vpw dc = $wprobes
+op
+let ijunc = 1e12*abs(i(vpw))
+echo "ijunc_pa = $&ijunc"
+alter ven dc = 0
+alter vin dc = 0
+op
+let vpd1 = v(inp) - v(xbuf.xin.s2)
+let vpd2 = v(vout) - v(xbuf.xin.s2)
+let vbpd = 1000*(vpd1 lt vpd2 ? vpd1 : vpd2)
+echo "vbs_pd_mv = $&vbpd"
 .endc
 .end

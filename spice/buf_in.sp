@@ -17,32 +17,30 @@ XMN0  swd swd VSS VSS sg13_lv_nmos w=0.8u l=2u ng=1  $ diode, takes the stolen t
 XMN1  p2d swd VSS VSS sg13_lv_nmos w=0.4u l=2u ng=1  $ 0.1 uA into the PMOS diode
 XMN2  G2 swd VSS VSS  sg13_lv_nmos w=0.4u l=2u ng=1  $ replica sink, 0.1 uA
 XMN3  x swd VSS VSS   sg13_lv_nmos w=0.2u l=2u ng=1  $ level-shifter sink, 0.05 uA
-XMP0  p2d p2d VDD VDD sg13_lv_pmos w=1.6u l=2u ng=1  $ PMOS diode, 0.1 uA on W/L 0.8: weak inversion
-XMP1  s2 p2d VDD VDD  sg13_lv_pmos w=18u l=2u ng=2   $ 11.25 x MP0 = 1.125 uA into S2: ~0.49 uA a pair-2 device, replica, MB; ratio set by the loop bench at typ; saturated at 0.1 V
-XMP2  WR p2d VDD VDD  sg13_lv_pmos w=0.8u l=2u ng=1  $ 0.05 uA through MA
+XMP0  p2d p2d vf VDD  sg13_lv_pmos w=1.6u l=2u ng=1  $ PMOS diode, 0.1 uA on W/L 0.8: weak inversion
+XMP1  s2 p2d vf VDD   sg13_lv_pmos w=17u l=2u ng=2   $ 10.6 x MP0 = 1.06 uA into S2: ~0.46 uA a pair-2 device, replica, MB; ratio from the loop bench at typ; saturated at 0.1 V
+XMP2  WR p2d vf VDD   sg13_lv_pmos w=0.8u l=2u ng=1  $ 0.05 uA through MA
 XMPPD p2d EN VDD VDD  sg13_lv_pmos w=1u l=0.5u ng=1  $ power-down: p2d to VDD, or MP1 copies MN1's leakage into pair 2
+XMFS  vf enb VDD VDD  sg13_lv_pmos w=4u l=0.13u ng=1 $ power-down stack: S2 is held at VSS, and MP1 alone leaks tens of nA at fast; on, ~1 mV
 
 * PAIR 2, DRIVEN AT THE WELLS
 * Each device sits in its own n-well, which is the input.
-XM2P  F1 G2 s2 INP    sg13_lv_pmos w=50u l=2u ng=5   $ ~0.49 uA, weak inversion; 100 um2 for the offset budget
+XM2P  F1 G2 s2 INP    sg13_lv_pmos w=50u l=2u ng=5   $ ~0.46 uA, weak inversion; 100 um2 for the offset budget
 XM2N  F2 G2 s2 INN    sg13_lv_pmos w=50u l=2u ng=5   $ matched to M2P
 XCWP  INP VSS cparasitic c=70f                       $ well to substrate, ~50 x 6 um well (estimate until extracted)
 XCWN  INN VSS cparasitic c=70f                       $ same for M2N
 
 * REPLICA AND LEVEL SHIFTER
-XMR   G2 G2 s2 WR     sg13_lv_pmos w=10u l=2u ng=1   $ 1/5 of M2P at 0.1 uA: the pair's density
+XMR   G2 G2 s2 WR     sg13_lv_pmos w=11u l=2u ng=1   $ 1/4.6 of M2P at 0.1 uA: the pair's density
 XMB   x x s2 s2       sg13_lv_pmos w=8u l=2u ng=1    $ 0.05 uA on W/L 4: low density
 XMA   VSS x WR WR     sg13_lv_pmos w=1u l=4u ng=1    $ 0.05 uA on W/L 1/4: 16 x MB's density, so WR - S2 = n U_T ln 16
 XCWR  WR VSS cparasitic c=20f                        $ replica well to substrate (estimate)
 
 * POWER-DOWN
-* Every node that the tail and the feed leave without a current is held at VSS, with the
-* inputs (wells) near VSS too, so no junction is forward biased in power-down.
+* Pair 2's source, gate line and replica nodes are held at VSS, with the inputs (its wells)
+* near VSS too, so no junction of pair 2 is forward biased in power-down.
 XMIEP enb EN VDD VDD  sg13_lv_pmos w=0.3u l=0.5u ng=1   $ local EN inverter, least leakage
 XMIEN enb EN VSS VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1
-XMK1  s1 enb VSS VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 $ pair-1 sources and wells
-XMK2  F1 enb VSS VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 $ folding nodes
-XMK3  F2 enb VSS VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1
 XMK4  s2 enb VSS VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 $ pair-2 sources
 XMK5  G2 enb VSS VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 $ pair-2 and replica gates
 XMK6  WR enb VSS VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 $ replica well

@@ -1,24 +1,17 @@
 * Nutrad -- buffer output stage: common-source PMOS, NMOS sink, Miller cap_cmim to CC, OFF
-* (hand-written).
-*
-* MO sources the load (1 uA into 1 MOhm at 0.996 V) plus the sink's 1.2 uA; it is wide so it
-* runs in weak inversion, where gm/I is highest: gm ~ 30 uS at 85 C, which puts the
-* non-dominant pole gm/C_L near 1 MHz, over 3 x the unity-gain frequency (DR5).
-* CC1 (cap_cmim) from VOUT to CC, the output-side cascode source of buf_fold (indirect
-* compensation, DR3): UGF = gm1/(2 pi Cc) ~ 0.3 MHz.
-* OFF high (DR1): MOFF pulls O1 to VDD, so the stage does not source. The sink's gate follows
-* EN, not OFF: it sits on NB from the start of the bias phase (the sink then helps the soft
-* clamp hold VOUT low), so the clamp's release loads no bias line; in power-down it is
-* grounded.
-*
-* Ports: VDD VSS O1 CC VOUT OFF OFFB NB EN
 .subckt buf_out VDD VSS O1 CC VOUT OFF OFFB NB EN
-XMO    VOUT O1 VDD VDD  sg13_lv_pmos w=20u l=0.5u ng=4 $ 1.2..2.2 uA in weak inversion: most gm per uA
+
+* OUTPUT
+XMO    VOUT O1 VDD VDD  sg13_lv_pmos w=20u l=0.5u ng=4 $ 1.2..2.2 uA in weak inversion: gm ~ 30 uS puts gm/C_L near 1 MHz, over 3 x the UGF
 XMSNK  VOUT nbo VSS VSS sg13_lv_nmos w=24u l=10u ng=6  $ 1.2 uA (6 x bias diode 4/10); weak inversion, saturated down to ~0.1 V
 XCC1   CC VOUT cap_cmim w=31.6u l=31.6u                 $ 1.5 pF: gm1 ~ 3 uS -> UGF ~ 0.3 MHz; top plate on CC, bottom on the driven VOUT
+
+* OFF AND POWER-DOWN
+* The sink's gate follows EN, not OFF: it is on NB from the start of the bias phase, so the
+* clamp's release loads no bias line.
 XMOFF  O1 OFFB VDD VDD  sg13_lv_pmos w=0.3u l=0.5u ng=1 $ OFF: output device dark
-XMPASS nbo EN NB VSS    sg13_lv_nmos w=0.15u l=0.13u ng=1 $ NB to the sink whenever enabled: the clamp's release moves no bias line
-XMGND  nbo enb VSS VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 $ power-down: sink gate to VSS (minimum NMOS: least gate leakage)
+XMPASS nbo EN NB VSS    sg13_lv_nmos w=0.15u l=0.13u ng=1 $ NB to the sink whenever enabled
+XMGND  nbo enb VSS VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 $ power-down: sink gate to VSS; minimum NMOS, least gate leakage
 XMIEP  enb EN VDD VDD   sg13_lv_pmos w=0.3u l=0.5u ng=1  $ local EN inverter, least leakage
 XMIEN  enb EN VSS VSS   sg13_lv_nmos w=0.15u l=0.13u ng=1
 .ends buf_out

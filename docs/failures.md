@@ -20,6 +20,14 @@ Each: symptom, cause, fix. Runs on the schematic, `signoff sim` at one corner.
   weak inversion, more gm): +8 % left. Still open at fast in pair 2's range (+23 %).
 - **Pair 2 weaker than pair 1 at slow (UGF -17 %).** Fix: pair 2's share raised from 13 to 14
   units (0.625 uA a device).
+- **UGF bump through the hand-over once pair 1's tail saturated.** Symptom: with the tail MT1
+  at W/L 4 (saturated) and the fast pair-2 feed, the loop at typ rose from 370 kHz at 0.5 V to
+  438-468 kHz at 0.76 V (+18 to +26 %), and to 426 kHz at 0.05 V. A pair 2 four times wider
+  (weak inversion) changed nothing. Cause: in the hand-over both pairs' drains carry a
+  common-mode part of the signal, which the fold's PMOS mirror (20/8 um x 2, its pole at ol
+  near 1 MHz) passed on at the UGF. Fix: mirror 10/4 um x 2 (40 um2 a device): the bump fell
+  to +11 % and the low end to +7 % at typ (scratch loop runs); the pair-2 share was then set
+  again from the loop bench.
 
 ## Benches
 - **Timestep too small at the VREF pin.** Symptom: every transient with the string stopped at
@@ -74,8 +82,17 @@ Each: symptom, cause, fix. Runs on the schematic, `signoff sim` at one corner.
   series with each fold sink (MW1, MW2) and with the bias mirrors MNB1, MNB2 (stacks): 27.5 nA
   from VDD in the same operating point.
 - **Macro operating point fails at slow.** Symptom: wake and func at slow, and lincheck at slow,
-  stop before the transient: gmin stepping, source stepping and the transient operating point
-  all fail (the analog top with everything powered down, at -20 C, has nodes held only by
-  leakage). Open. Next: start the macro benches from zero with the supplies ramped over 1 us and
-  PD high (the power-up rule), with `uic`, and write PD's edges in 1 ns segments as well (the
-  ipd record stops at PD's rising edge at fast).
+  stopped before the transient: gmin stepping, source stepping and the transient operating
+  point all failed. Cause, found in steps: `option klu` (func at slow ran through without it,
+  0.053 LSB; wake code 8 too), then in power-down the node between the two series PMOS of each
+  complement code NOR, held by nothing but leakage when its D input is high (codes 255 and 176
+  failed, code 8 with one such node ran; an operating-point deck at code 255 converged once a
+  pull-down was added there). The same deck built by signoff still failed at 255 and 176, so
+  the remaining nodes held by leakage (the tap tree's inner nodes in power-down) still leave
+  Newton on a knife's edge. Tried: starting from zero with the supplies ramped over 1 us and
+  `uic` (the power-up rule): the transient stopped at 0.36 to 0.45 us with "trouble with node
+  vref", also with VREF held at 0 until VDD was up and with 1 fF on every node. Fix: a pull-down
+  NMOS on enb in each complement NOR's stack (spice/gen_rdac.py), power-down pull-downs on
+  every idle node of buf_in, and `.option rshunt=1e12` in the four macro decks (1 pS to ground
+  on every node, the size of ngspice's own gmin). The wake bench then ran at slow: 21.5 us,
+  ready error 0.004 LSB, overshoot 1.46 LSB at code 8.
