@@ -1,25 +1,13 @@
-# Nutrad -- 8-bit voltage DAC macro, IHP SG13G2.
-#
-#   make            builds the sequencer's gate netlist and runs the main job: the analog top
-#                   at typical through a 64 -> 192 code step (bench step), printing VOUT at
-#                   both codes. (The whole-macro function bench does not run through yet:
-#                   signoff/pending.)
-#   make test       the tests of the project's own measurement scripts (pytest)
-#   make opt        the buffer's and bias's operating points at typical -> docs/buffer_op.md
-#   make signoff    signoff run on every configuration in signoff/ (minutes)
-#
-# Needs: $PDK_ROOT with ihp-sg13g2, yosys (read_slang built in), ngspice, python3 with numpy
-# and pytest, and the signoff tool on PATH.
-
 PYTHON ?= python3
 SIGNOFF ?= signoff
 
 .DEFAULT_GOAL := all
 include mk/*.mk
 
-.PHONY: all dac test opt signoff clean clock clock-check
+.PHONY: all dac test opt clean clock clock-check
 all: seq dac
 
+# MAIN JOB
 STEP_DAT = build/signoff/nutrad.sim.step/spec/step/typ/step.dat
 dac: seq
 	$(SIGNOFF) sim signoff/nutrad.toml step --corner typ
@@ -28,22 +16,30 @@ dac: seq
 	        printf "code  64: VOUT = %.2f mV (ideal %.2f)\ncode 192: VOUT = %.2f mV (ideal %.2f)\n", \
 	        v64 * 1000, 64000 / 256, v192 * 1000, 192000 / 256 }' $(STEP_DAT)
 
-test:
-	$(PYTHON) -m pytest -q tests
+# TEST COMMAND
+# Every configuration runs even after a failure, so that one run shows all that is open.
+test: seq
+	@status=0; \
+	$(PYTHON) -m pytest -q tests || status=1; \
+	for c in signoff/*.toml; do \
+	  case $$c in *.limits.toml) continue;; esac; \
+	  $(SIGNOFF) run $$c || status=1; \
+	done; \
+	echo "---- signoff/pending ----"; \
+	cat signoff/pending; \
+	exit $$status
 
+# OPERATING POINTS
 opt:
 	$(SIGNOFF) sim signoff/nutrad.toml opt --corner typ
-	$(PYTHON) post/op_table.py build/signoff/nutrad.sim.opt/spec/opt/typ > docs/buffer_op.md
-
-signoff: seq
-	@for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; \
-	  $(SIGNOFF) run $$c || exit 1; done
+	$(PYTHON) post/op_table.py build/signoff/nutrad.sim.opt/spec/opt/typ > doc/buffer_op.md.tmp
+	mv -f doc/buffer_op.md.tmp doc/buffer_op.md
 
 clean:
 	rm -rf build
 
-# benches/clock.inc, *_codes.inc and ipd_pd.inc are generated (the macro benches' digital sources) and
-# committed beside their script
+# BENCH-SIDE DIGITAL SOURCES
+# benches/clock.inc, *_codes.inc and ipd_pd.inc are committed beside their generator.
 clock:
 	for w in clock func iq ipd; do \
 	  out=benches/$$w.inc; [ $$w = clock ] || out=benches/$${w}_codes.inc; \

@@ -1,12 +1,4 @@
-# Nutrad -- the resistor DAC netlist (included by the top Makefile).
-#
-#   make rdac        types spice/rdac.sp out again from spice/gen_rdac.py
-#   make rdac-check  fails when spice/rdac.sp differs from a fresh generation (or is missing)
-#
-# spice/rdac.sp is generated and committed beside its script; edit the script, never the
-# netlist. Python 3 with its standard library only.
-
-# This fragment does not choose the top Makefile's default goal.
+# Keep the top Makefile's default goal
 RDAC_SAVED_GOAL := $(.DEFAULT_GOAL)
 
 PYTHON   ?= python3

@@ -1,16 +1,7 @@
-# Nutrad -- the wake-up sequencer's gate netlist for ngspice (included by the top Makefile).
-#
-#   make seq    synthesises rtl/nutrad_seq.sv with yosys (mk/seq.tcl) onto the kit's standard
-#               cells and writes build/seq/seq.sp: `.subckt seq DVDD VSS CLK PD EN CLAMP READY`,
-#               every cell instance on DVDD and VSS, the kit's cell subcircuits in the same file.
-#
-# Inputs from the kit under $PDK_ROOT: the typical Liberty (1.2 V, 25 C) for dfflibmap and abc,
-# the standard-cell Verilog for each cell's pin order, the standard-cell SPICE for its devices.
-# abc writes its scratch files under TMPDIR, set to /tmp here.
-
-# This fragment does not choose the top Makefile's default goal.
+# Keep the top Makefile's default goal
 SEQ_SAVED_GOAL := $(.DEFAULT_GOAL)
 
+# KIT VIEWS
 SEQ_KIT     = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 SEQ_LIBERTY = $(SEQ_KIT)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 SEQ_VERILOG = $(SEQ_KIT)/verilog/sg13g2_stdcell.v
@@ -22,6 +13,7 @@ YOSYS      ?= yosys
 .PHONY: seq
 seq: $(SEQ_OUT)/seq.sp
 
+# abc writes its scratch files under TMPDIR
 $(SEQ_OUT)/seq.sp: $(SEQ_RTL) mk/seq.tcl mk/seq.mk
 	@test -n "$(PDK_ROOT)" || { echo "seq: PDK_ROOT is not set" >&2; exit 1; }
 	@mkdir -p $(SEQ_OUT)

@@ -1,28 +1,3 @@
-# Nutrad -- synthesis of the wake-up sequencer onto the kit's standard cells, for ngspice.
-#
-# Run by `make seq` (mk/seq.mk) from the project's root as `yosys -c mk/seq.tcl`, with
-#   SEQ_RTL      the RTL (rtl/nutrad_seq.sv)
-#   SEQ_OUT      the output folder (build/seq)
-#   SEQ_LIBERTY  the kit's typical Liberty (sg13g2_stdcell_typ_1p20V_25C.lib)
-#   SEQ_VERILOG  the kit's standard-cell Verilog (port order of each cell)
-#   SEQ_SPICE    the kit's standard-cell SPICE (transistors of each cell)
-# in the environment. It writes
-#   SEQ_OUT/nutrad_seq.spice  the gate netlist as write_spice gives it (no supply pins)
-#   SEQ_OUT/seq.sp            .subckt seq DVDD VSS CLK PD EN CLAMP READY around that netlist,
-#                             DVDD and VSS appended to every cell instance, followed by the
-#                             kit's subcircuits of the cells used, so that it stands alone.
-#
-# Why each step:
-# - write_spice prints a cell's pins in the order of the ports of the module it knows by that
-#   name. The kit's SPICE takes them in the order of the kit's Verilog (then VDD VSS), while
-#   Liberty lists them in another order, so blackbox modules are made from the Verilog headers
-#   and the order is checked against each used cell's .subckt line before anything is written.
-# - dfflibmap may not use sg13g2_dfrbpq_* (Q only): with sg13g2_dfrbp_1 the flop whose reset
-#   value is 1 (CLAMP) is mapped with its D inverted and its output taken from Q_N, so every
-#   output is a flop pin with no gate after it. This is checked below.
-# - Constants come from tie cells (hilomap), so write_spice needs no Vdd/Vss net, and no
-#   jumper source may appear: an ideal source inside the block is refused.
-
 yosys -import
 
 proc need {name} {
@@ -41,7 +16,7 @@ foreach f [list $rtl $liberty $verilog $spice] {
 }
 file mkdir $out
 
-# ---- Kit views: port order from the Verilog, subcircuits from the SPICE.
+# KIT VIEWS
 proc read_text {path} {
     set fh [open $path r]
     set text [read $fh]
@@ -49,7 +24,8 @@ proc read_text {path} {
     return $text
 }
 
-# Blackbox modules: each cell's module line and its input/output declarations.
+# Pin order comes from the kit's Verilog, because Liberty lists a cell's pins in another order
+# than the kit's SPICE and write_spice follows the module it knows by the cell's name.
 set vports [dict create]
 set stub ""
 set inside 0
@@ -72,7 +48,7 @@ set fh [open $out/cells_bb.v w]
 puts -nonewline $fh $stub
 close $fh
 
-# Subcircuits: pins and text of each .subckt ... .ends block.
+# Cell subcircuits
 set spins [dict create]
 set sbody [dict create]
 set cur ""
@@ -87,27 +63,30 @@ foreach line [split [read_text $spice] "\n"] {
     }
 }
 
-# ---- Synthesis.
+# SYNTHESIS
 read_slang $rtl
 hierarchy -check -top nutrad_seq
 synth -top nutrad_seq -flatten
+# Without the Q-only flop, CLAMP (reset value 1) is mapped with D inverted and taken from Q_N,
+# so every output stays a flop pin.
 dfflibmap -liberty $liberty -dont_use sg13g2_dfrbpq_*
 opt
 abc -liberty $liberty
 opt_clean -purge
+# Tie cells for constants: no ideal source inside the block
 hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO
 opt_clean -purge
 read_verilog -lib $out/cells_bb.v
 hierarchy -check -top nutrad_seq
 check -assert
-# Nothing but kit cells is left.
+# Only kit cells left
 select -assert-none nutrad_seq/t:$*
-# Each output is driven straight by a flop's Q or Q_N pin.
+# Each output straight from a flop pin
 select -assert-count 3 nutrad_seq/o:* %ci1:+sg13g2_dfrbp_1\[Q,Q_N\] nutrad_seq/t:sg13g2_dfrbp_1 %i
 tee -o $out/stat.txt stat
 write_spice -top nutrad_seq $out/nutrad_seq.spice
 
-# ---- Wrap for ngspice.
+# WRAP FOR NGSPICE
 set body ""
 set used {}
 foreach line [split [read_text $out/nutrad_seq.spice] "\n"] {
@@ -133,9 +112,7 @@ foreach line [split [read_text $out/nutrad_seq.spice] "\n"] {
 }
 
 set fh [open $out/seq.sp w]
-puts $fh "* Nutrad -- wake-up sequencer `seq`: gate netlist of rtl/nutrad_seq.sv on the kit's"
-puts $fh "* standard cells (yosys, mk/seq.tcl: typical Liberty, write_spice), supplies appended on"
-puts $fh "* DVDD and VSS, then the kit's subcircuits of the [llength $used] cell types used. Built by make."
+puts $fh "* Nutrad -- wake-up sequencer seq, gate netlist of rtl/nutrad_seq.sv (built by make seq)"
 puts $fh ".subckt seq DVDD VSS CLK PD EN CLAMP READY"
 puts -nonewline $fh $body
 puts $fh ".ends seq"
