@@ -1,18 +1,4 @@
-"""Whole-DAC function, from the func bench (func.dat).
-
-Columns: time, v(vout), v(ready), v(code) (the bench's code as a voltage equal to the code
-number, piecewise constant; 0 in power-down). READY's threshold is half of its highest value.
-From READY's first rise on, a segment is a maximal run of two or more samples whose code stays
-within 0.01 of the run's first sample (lone samples on a code edge belong to no segment). Each
-segment's code must be within 0.01 of an integer 0 to 255; segments at code 0 (power-down) are
-not judged. A segment's sample is the time-weighted mean of v(vout) over its last 5 %
-(at least 3 samples), where READY must be high: where it is not, that segment's error is
-256 LSB. Codes 8 and 255 must appear, and at least one other. The endpoint line runs through
-the last samples at codes 8 and 255; err(k) = |V(k) - line(k)| / slope in LSB.
-Prints err_lsb (largest; earlier samples at 8 and 255 count), err_code (its code, the first
-on a tie), slope_mv (the line's slope, mV per code) and vout_<code>_mv for each segment; a
-code's second and later segments are vout_<code>_<n>_mv.
-"""
+"""Whole-DAC function error from the func bench."""
 
 import numpy as np
 

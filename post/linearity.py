@@ -1,19 +1,4 @@
-"""INL and DNL from the linearity bench (linearity.dat).
-
-The first column is the code (a DC sweep of the code source), the column v(vout) the output.
-Codes 8 to 255 must each be present exactly once; other codes are ignored. The endpoint line
-through codes 8 and 255 gives the measured LSB (its slope):
-    INL(k) = (V(k) - line(k)) / slope          k = 8 .. 255
-    DNL(k) = (V(k) - V(k-1)) / slope - 1        k = 9 .. 255
-Prints inl_lsb, inl_code, dnl_lsb, dnl_code (largest magnitudes and their codes, the first
-code on a tie), gain_err_pct = (slope / (vref/256) - 1) * 100 and offset_mv = line(0) in mV.
-
-With --composed the output is composed from two sweeps of the bench instead: lin_tap.dat (the
-code, column v(vtap): the string and tree alone) and lin_buf.dat (the buffer's input level,
-column v(vout): the buffer alone in unity gain). VOUT(code) = VOUT(VTAP(code)), linearly
-interpolated; the buffer's sweep must rise, step by at most 2 mV and span every tap. Then
-also prints tap_inl_lsb, the INL of the taps alone (same endpoint fit).
-"""
+"""INL and DNL from the linearity bench."""
 
 import sys
 

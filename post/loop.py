@@ -1,18 +1,4 @@
-"""Unity-gain frequency and phase margin over the input range, from the loop bench (loop.dat).
-
-Columns: frequency, vin (the DC input level of the block, constant within it), tre and tim
-(real and imaginary parts of the loop gain T, large, real and positive at low frequency).
-Rows are grouped by vin rounded to 0.1 mV. For each level:
-    T at the lowest frequency has a positive real part (its phase is taken from there);
-    |T| starts above 1 and crosses 1 once, going down; ugf is that frequency, interpolated
-    linearly in log f and dB; PM = 180 + unwrapped phase of T (degrees) at ugf, interpolated
-    the same way; a0_db = 20 log10 |T| at the lowest frequency.
-The levels must span 0.05 V to vdd - 0.05 V, with no gap between neighbours above 10.5 mV,
-and 0.5 V must be one of them (within 0.1 mV).
-Prints ugf_dev_pct (largest |ugf/ugf(0.5 V) - 1| in %), ugf_dev_at_v, pm_deg (least PM),
-pm_at_v, ugf_khz (at 0.5 V), ugf_min_khz, ugf_max_khz, a0_min_db and a0_at_v (the level of
-the least low-frequency loop gain). On a tie, the lowest level is named.
-"""
+"""Unity-gain frequency and phase margin over the input range, from the loop bench."""
 
 import numpy as np
 

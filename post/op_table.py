@@ -1,15 +1,4 @@
-"""Operating-point table of the buffer and bias, from the opt bench's log (run.log).
-
-The deck prints, for each input level, a line 'operating point at vin = V', then ngspice's
-`show all : ids vgs vds vdss gm` (blocks headed 'PSP103VA', one column a device, magnitudes as
-the model normalises them for PMOS too), then 'end of operating point'. For every MOS device:
-ids, vgs, vds, vdss (the model's saturation voltage), the margin to saturation vds - vdss, the
-region (off below 1 nA; saturated where the margin is positive; triode otherwise) and gm/ids.
-Writes a Markdown table for each level on stdout. A level with no MOS device, a row of the
-wrong length or a value that is not a number fails.
-
-Usage: python3 post/op_table.py RUN_DIR > docs/buffer_op.md
-"""
+"""Operating-point table of the buffer and bias, from the opt bench's log."""
 
 import math
 import re

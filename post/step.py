@@ -1,13 +1,4 @@
-"""Settling time of a code step, from the step bench (step.dat).
-
-Columns: time, v(vout), v(dstep) (the bench's step control). t0 is the one crossing of
-v(dstep) through half of its swing. final is the time-weighted mean of v(vout) over the last
-2 % of the record, and every sample of the last 10 % must lie within 0.1 LSB of it
-(LSB = vref/256). settle_us is the last time after t0 that |v(vout) - final| > 0.5 LSB
-(interpolated to the band's edge), less t0, in us; an output that never leaves the band is
-an error. step_mv = final - v(vout) at the last sample before t0, in mV (signed);
-final_mv is the final value in mV.
-"""
+"""Settling time of a code step, from the step bench."""
 
 import numpy as np
 

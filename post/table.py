@@ -1,14 +1,4 @@
-"""Shared reading and measuring for the post scripts.
-
-The benches write their data with ngspice `wrdata` under `set wr_singlescale` and
-`set wr_vecnames`: one header line of column names (the first is the scale: time,
-frequency or a sweep name), then rows of numbers. With `set appendwrite` the header is
-written again before each later block; such repeats are skipped. Any other line that is
-not a row of as many finite numbers as the header has names is an error.
-
-Every problem raises PostError; `main()` turns it into a message on stderr and exit
-status 1. No figure is ever printed in place of a missing or doubtful one.
-"""
+"""Reading of ngspice wrdata tables and waveform measures shared by the post scripts."""
 
 import argparse
 import math
@@ -101,7 +91,7 @@ def read_table(path):
     return Table(path, header, np.array(rows, dtype=float))
 
 
-# ---- Command line and environment ---------------------------------------------------------
+# COMMAND LINE AND ENVIRONMENT
 
 def arguments(description, vref=False, vdd=False, argv=None):
     """DIR (else $SIGNOFF_DIR), and --vref / --vdd overriding SIGNOFF_VREF / SIGNOFF_VDD."""
@@ -158,7 +148,7 @@ def main(body):
         sys.exit(1)
 
 
-# ---- Waveform measures --------------------------------------------------------------------
+# WAVEFORM MEASURES
 
 def need_increasing(t, what, strict=False):
     steps = np.diff(t)

@@ -1,18 +1,4 @@
-"""Wake-up from power-down, from the wake bench (every wake_<name>.dat, one per code).
-
-Columns: time, v(vout), v(ready), v(pd). Per file, a digital signal's threshold is half of
-its own highest value (READY's high must reach half of PD's). t_pd is PD's one falling
-crossing; t_rdy is READY's first rising crossing after t_pd. final is the time-weighted mean
-of v(vout) over the last 2 % of the record, and the last 10 % must lie within 0.1 LSB of it
-(LSB = vref/256). t_set is the last time after t_pd that |v(vout) - final| > 0.5 LSB
-(interpolated to the band's edge); an output that never leaves the band is an error, as
-VOUT is held at ground in power-down.
-    wake_us       = max(t_rdy, t_set) - t_pd, in us
-    ready_err_lsb = |v(vout)(t_rdy) - final| / LSB, interpolated
-    overshoot_lsb = max(0, max(v(vout) after t_pd) - final) / LSB when final is above
-                    v(vout) at t_pd (a rising wake), max(0, final - min(...)) / LSB otherwise
-Prints the worst over the files of each, then each file's as wake_us_<name> etc.
-"""
+"""Wake-up time, READY error and overshoot, from the wake bench."""
 
 import re
 

@@ -1,13 +1,4 @@
-"""Shared fixtures for the tests of the post scripts.
-
-`post.write(path, names, columns, blocks=...)` writes a table laid out as ngspice `wrdata`
-writes it under `set wr_singlescale` and `set wr_vecnames` (each name as ' %-15s', each value
-as '% .8e '), with the header repeated before each later block as under `set appendwrite`.
-`post.replace_line(path, n, text)` puts text in place of line n.
-`post.run(script, folder, *options, env=...)` runs post/<script>.py in a fresh interpreter,
-from the project's root, with no SIGNOFF_* variables but those given, and returns the exit
-status, the output, and the figures it printed as a dict.
-"""
+"""Fixtures shared by the tests of the post scripts."""
 
 import os
 import re
@@ -48,7 +39,11 @@ class Post:
 
     @staticmethod
     def write(path, names, columns, blocks=None):
-        """Write columns under names; blocks = row counts of each block (header repeated)."""
+        """Write columns as ngspice's wrdata does under wr_singlescale and wr_vecnames.
+
+        blocks gives the row count of each block; the header is repeated before each later
+        block, as under appendwrite.
+        """
         path = Path(path)
         path.parent.mkdir(parents=True, exist_ok=True)
         data = np.column_stack([np.asarray(c, dtype=float) for c in columns])
@@ -72,6 +67,7 @@ class Post:
 
     @staticmethod
     def run(script, folder=None, *options, env=None, cwd=ROOT):
+        """Run post/<script>.py in a fresh interpreter with no SIGNOFF_* variables but env."""
         environment = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")}
         environment.update(env or {})
         command = [sys.executable, str(ROOT / "post" / f"{script}.py")]

@@ -1,9 +1,4 @@
-"""post/func.py on code sequences whose errors from the endpoint line are known.
-
-The output at code k settles (tau = 1 us) to V(k) = 1 mV + s (k + e(k)) with s = 0.99 mV-ish
-per code and e(8) = e(255) = 0, so the line through codes 8 and 255 has slope s and each
-segment's error is |e(k)| LSB.
-"""
+"""Tests of post/func.py on code sequences whose errors from the endpoint line are known."""
 
 import numpy as np
 import pytest
@@ -15,6 +10,8 @@ SEGMENT = 40e-6
 
 
 def level(k, e):
+    """V(k) = 1 mV + s (k + e(k)): with e(8) = e(255) = 0 the line through codes 8 and 255 has
+    slope s, so each segment's error is |e(k)| LSB."""
     return OFFSET + S * (k + e)
 
 

@@ -1,4 +1,4 @@
-"""post/linearity.py on synthetic DC sweeps whose INL, DNL, gain and offset are known."""
+"""Tests of post/linearity.py on DC sweeps whose INL, DNL, gain and offset are known."""
 
 import numpy as np
 import pytest

@@ -1,9 +1,4 @@
-"""post/loop.py on loop gains with a known dominant pole and second pole.
-
-For T(f) = A0 / ((1 + j f/f1)(1 + j f/f2)) with A0 chosen so that |T(fu)| = 1,
-    ugf = fu and PM = 180 - atan(fu/f1) - atan(fu/f2) (degrees),
-so each level's answer is known exactly; the script interpolates between points 10 a decade.
-"""
+"""Tests of post/loop.py on loop gains with a known dominant pole and second pole."""
 
 import math
 
@@ -17,6 +12,8 @@ NAMES = ["frequency", "vin", "tre", "tim"]
 
 
 def two_pole(f, fu, f2, f1=F1):
+    """T(f) = A0 / ((1 + j f/f1)(1 + j f/f2)) with |T(fu)| = 1, so ugf = fu and
+    PM = 180 - atan(fu/f1) - atan(fu/f2) degrees exactly."""
     a0 = math.hypot(1, fu / f1) * math.hypot(1, fu / f2)
     return a0 / ((1 + 1j * f / f1) * (1 + 1j * f / f2))
 

@@ -1,10 +1,4 @@
-"""The post scripts on tables that ngspice itself writes with wrdata.
-
-Each test writes a tiny deck of ideal sources, resistors and capacitors (a stand-in with a known
-answer, not a block of the macro), runs it in batch mode in a temporary folder, and reads the
-table with the post script: the exact layout of `wrdata` under wr_singlescale, wr_vecnames and
-appendwrite, its DC sweep scale name and its uneven transient time steps.
-"""
+"""Tests of the post scripts on tables that ngspice itself writes with wrdata."""
 
 import math
 import shutil
@@ -13,8 +7,6 @@ import subprocess
 import numpy as np
 import pytest
 
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
-
 SETUP = """.control
 set wr_singlescale
 set wr_vecnames
@@ -22,7 +14,9 @@ set appendwrite
 """
 
 
+# Stand-in decks of ideal parts with a known answer, not blocks of the macro
 def ngspice(folder, deck):
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
     (folder / "deck.sp").write_text(deck)
     done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
                           timeout=120)

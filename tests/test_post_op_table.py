@@ -1,4 +1,4 @@
-"""post/op_table.py on hand-written logs in ngspice's `show` layout."""
+"""Tests of post/op_table.py on logs written in ngspice's `show` layout."""
 
 import subprocess
 import sys

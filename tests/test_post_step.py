@@ -1,8 +1,4 @@
-"""post/step.py on code steps with a known exponential settle.
-
-A step of S LSB that settles as exp(-(t - t0)/tau) from t0 stays outside 0.5 LSB until
-tau * ln(S / 0.5): for 128 LSB and tau = 1 us, ln(256) us = 5.545 us.
-"""
+"""Tests of post/step.py on code steps with a known exponential settle."""
 
 import math
 
@@ -26,6 +22,8 @@ def control(t, low=0.0, high=1.2):
 
 
 def exponential(t, start, final, tau):
+    """A step of S LSB settling as exp(-(t - t0)/tau) from t0 leaves the 0.5 LSB band at
+    tau * ln(S / 0.5): for 128 LSB and tau = 1 us, ln(256) us = 5.545 us."""
     return np.where(t <= T0, start, final + (start - final) * np.exp(-(t - T0) / tau))
 
 

@@ -1,10 +1,4 @@
-"""post/wake.py on wake-ups with a known overshoot, settle and READY time.
-
-After PD falls at t_pd, VOUT approaches its final value as exp(-x/1 us) (x = t - t_pd) and
-then carries a bump of O LSB shaped exp(-((x - xb)/1 us)^2). With O above 0.5 the output
-leaves the 0.5 LSB band last at x = xb + sqrt(ln(2 O)) us; the overshoot is O; READY's error
-at x_r is O exp(-(x_r - xb)^2) LSB (less a tail of the exponential below 1e-3 LSB).
-"""
+"""Tests of post/wake.py on wake-ups with a known overshoot, settle and READY time."""
 
 import math
 
@@ -24,7 +18,13 @@ def edge(t, at, before, after):
 
 
 def wake_record(start, final, bump=0.0, bump_at=15.0, ready_at=14.0, end=60e-6, ready=None):
-    """(t, vout, ready, pd) with READY's 50 % crossing at t_pd + ready_at us."""
+    """(t, vout, ready, pd) with READY's 50 % crossing at t_pd + ready_at us.
+
+    After PD falls at t_pd, VOUT approaches its final value as exp(-x/1 us) (x = t - t_pd) and
+    then carries a bump of O LSB shaped exp(-((x - xb)/1 us)^2). With O above 0.5 the output
+    leaves the 0.5 LSB band last at x = xb + sqrt(ln(2 O)) us, the overshoot is O, and READY's
+    error at x_r is O exp(-(x_r - xb)^2) LSB (less a tail of the exponential below 1e-3 LSB).
+    """
     t_ready = T_PD + ready_at * US - 0.5e-9
     t = np.union1d(np.arange(0, end + 5e-9, 10e-9),
                    [T_PD_EDGE, T_PD_EDGE + 1e-9, t_ready, t_ready + 1e-9])

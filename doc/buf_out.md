@@ -1,0 +1,41 @@
+# Buffer output stage
+
+The output stage (`spice/buf_out.sp`) is a common-source PMOS with an NMOS current sink and a
+Miller capacitor of cap_cmim from VOUT to the CC node of the summing stage. It drives 5 pF and
+1 MOhm to within 50 mV of either rail.
+
+## Ports
+
+| port | direction | function |
+|---|---|---|
+| VDD, VSS | supply | |
+| O1 | in | drive from the summing stage |
+| CC | in | compensation node (F1 of the summing stage) |
+| VOUT | out | buffer output |
+| OFF, OFFB | in | output stage off (OFF high), and its complement |
+| NB | bias | NMOS mirror gate |
+| EN | in | high = on |
+
+## Output device and compensation
+
+The output PMOS sources the load current (1 uA into 1 MOhm near full scale) plus the sink's
+current. It is wide, so it runs in weak inversion where gm per microampere is highest. Its gm
+places the non-dominant pole, gm over the load capacitance, at more than 3.2 times the unity-gain
+frequency, so a wake-up from the clamp overshoots little.
+
+The Miller capacitor goes from VOUT to CC (indirect, or cascode, compensation), and the
+unity-gain frequency is gm1 / (2 pi Cc). Plain Miller compensation to O1 would lose loop gain
+where the output device leaves saturation within 50 mV of a rail, and the unity-gain frequency
+would fall there. The capacitor's top plate is on CC and its bottom plate, with the larger
+parasitic, on the driven VOUT.
+
+## Off and the sink
+
+OFF high (not EN, or CLAMP) pulls O1 to VDD, so the output device sources nothing while the soft
+clamp holds VOUT at ground.
+
+The sink's gate follows EN, not OFF. It sits on NB from the start of the bias phase, where the
+sink helps the clamp hold VOUT low, so the clamp's release loads no bias line. At the first cut
+the sink's grounded gate was joined to NB at the release, NB dropped for about two microseconds
+and the wake-up to code 8 overshot by several LSB. In power-down a minimum NMOS on a local EN
+inverter grounds the sink's gate.

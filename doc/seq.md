@@ -1,0 +1,78 @@
+# Wake-up sequencer
+
+The sequencer (`rtl/nutrad_seq.sv`, module `nutrad_seq`) takes the macro from power-down to a
+valid output. It runs on DVDD from the bench clock, enables the bias network and the string,
+holds the output clamp for a counted number of cycles, then releases the output and raises
+READY. In ngspice it runs as its gate netlist on the kit's standard cells, so its current and
+its corners are real.
+
+## Ports
+
+| port | direction | function |
+|---|---|---|
+| CLK | in | bench clock, 1 MHz |
+| PD | in | power-down, high = off, asynchronous reset of every flop |
+| EN | out | enables the bias network and the string |
+| CLAMP | out | holds VOUT softly at ground and the output stage off |
+| READY | out | wake-up done |
+
+| parameter | default | meaning |
+|---|---|---|
+| N_BIAS | 6 | CLK cycles in BIAS, for the bias lines to settle |
+| N_SETTLE | 14 | CLK cycles in SETTLE, for a full-scale rise and settling |
+
+## States
+
+| state | entered by | EN | CLAMP | READY |
+|---|---|---|---|---|
+| OFF | PD high, from any state | 0 | 1 | 0 |
+| BIAS | PD low, after a two-flop synchroniser | 1 | 1 | 0 |
+| SETTLE | N_BIAS cycles later | 1 | 0 | 0 |
+| ON | N_SETTLE cycles later | 1 | 0 | 1 |
+
+We encode the state register as the outputs {EN, CLAMP, READY}, so each output is a flop's Q
+with no gate after it and cannot glitch. CLAMP's flop is set by PD, the others are cleared. An
+unused code returns to OFF at the next edge.
+
+## Timing
+
+PD high clears every flop asynchronously, so OFF follows within a gate delay and needs no clock.
+The release of PD passes two flops on CLK. The first is `sync1` and the second is the EN bit of
+the state register, so BIAS starts at the second rising edge after PD falls (one to two clock
+periods later). CLAMP falls N_BIAS rising edges after EN rises, and READY rises N_SETTLE edges
+after CLAMP falls. With the default counts at 1 MHz, READY comes 21 us to 22 us after PD falls.
+
+One counter, as narrow as the larger count allows, times BIAS and then SETTLE. It holds in OFF
+and ON, so once READY is high nothing but the clock toggles.
+
+N_SETTLE must cover the slowest full-scale rise at the slowest corner with margin, because READY
+is defined as VOUT within 0.5 LSB of the code held since release. The wake bench checks this at
+the moment READY rises.
+
+## Power-up
+
+PD is the only reset. We built no power-on reset, so PD must be held high while VDD, DVDD, VREF
+and IBIAS rise (datasheet, Pins). A flop's state after a supply ramp in ngspice is
+whatever the solver picks, so this case is not simulated.
+
+## Gate netlist
+
+`make seq` synthesises the RTL with yosys (`mk/seq.tcl`) onto the kit's cells and writes
+`build/seq/seq.sp`, the subcircuit `seq DVDD VSS CLK PD EN CLAMP READY` followed by the kit's
+subcircuits of the cells used. It is built, not committed. The script guards against three
+traps:
+
+- write_spice prints a cell's pins in the order of the module it knows by that name. The kit's
+  SPICE takes them in the order of the kit's Verilog, while Liberty lists them in another
+  order, so we make blackbox modules from the Verilog headers and check the order against each
+  used cell's `.subckt` line.
+- dfflibmap may not use the Q-only flop. CLAMP's flop (reset value 1) is then mapped with D
+  inverted and its output taken from Q_N, and the script checks that every output is a flop pin.
+- Constants come from tie cells, so no ideal source appears inside the block.
+
+## Verification
+
+The seqcheck bench runs the gate netlist alone at every corner. Project rows hold EN, CLAMP and
+READY to their counts (one to two, 7 to 8 and 21 to 22 clock periods after PD falls) and the
+return to OFF to within 10 ns of PD rising. The Icarus self-checking bench, the reset test and
+the OpenROAD flow script are not built yet.
