@@ -35,33 +35,18 @@ macro transients do not yet run through at every corner; see the table and `sign
 Files: `spice/` (one block a file: `rdac.sp` typed out by `gen_rdac.py`, `buf_in.sp`,
 `buf_fold.sp`, `buf_out.sp`, `bias.sp`; parents `buffer.sp`, `nutrad_analog.sp`, `nutrad.sp`),
 `rtl/nutrad_seq.sv`, `benches/` (plain ngspice decks), `post/` (measurement scripts),
-`signoff/` (configuration, locked limits, pending list), `docs/`.
-
-## Pins
-
-| pin | kind | function |
-|---|---|---|
-| VDD | supply, 1.08-1.32 V | analog supply |
-| DVDD | supply, = VDD | wake-up sequencer |
-| VSS | ground | ground and substrate |
-| VREF | analog in, 1.0 V | top of the string; cut off in power-down |
-| IBIAS | analog in, 200 nA into the pin | bench bias current |
-| D[7:0] | digital in | code |
-| PD | digital in | power-down (high = off) and the sequencer's only reset |
-| CLK | digital in, 1 MHz | sequencer clock |
-| VOUT | analog out | buffered output, softly grounded in power-down |
-| READY | digital out | high once the wake-up is done |
-
-**Power-up rule:** PD must be held high while VDD, DVDD, VREF and IBIAS rise, and may fall
-only once all are valid. PD is the sequencer's only reset; there is no power-on reset, so a
-supply rise with PD low leaves EN, CLAMP and READY undefined (a power-on reset is on the
-pending list).
+`signoff/` (configuration, locked limits, pending list) and `doc/`: the datasheet
+(`datasheet.md`, with the pins, the modes and the power-up rule), a design note for each block,
+the measurement definitions (`measurements.md`), the design review (`design_review.rst`) and
+the failure notes (`failures.md`).
 
 ## Results
 
 Every figure is from the schematic (no block is drawn yet), from `signoff run
 signoff/nutrad.toml` in `.ci/run` on a clean clone on 2026-12-25 (spec/values.csv); none comes
-from an extracted layout or the model. "-" means no figure (the run does not go through).
+from an extracted layout or the model. "-" means no figure (the run does not go through). The
+run predates the changes that answer the review of the first cut (FR1 to FR5 in
+`doc/design_review.rst`), so the next whole run replaces these figures.
 
 | row | limit | typ | slow | fast | bench | status |
 |---|---|---|---|---|---|---|
@@ -83,7 +68,7 @@ from an extracted layout or the model. "-" means no figure (the run does not go 
 
 Wake overshoot (stretch, project): 6.7 LSB at code 8, typ (printed, gates nothing). Loop gain
 at 10 Hz: 39.7 dB at code 8, 75.8 dB at code 255 (typ): the output sink leaves saturation at
-31 mV. The buffer's and bias's operating points at typical are in docs/buffer_op.md (`make opt`).
+31 mV. The buffer's and bias's operating points at typical are in doc/buffer_op.md (`make opt`).
 
 CPU time per run (one ngspice thread): gmb, handover a few s; step 30-45 s; loop ~75 s;
 linearity ~1 min (each of 30 samples too); offset ~15 s a sample; lincheck ~5 min; iq, ipd,
@@ -93,10 +78,15 @@ on 8 cores.
 ## Set-up
 
     make          # builds the sequencer netlist, runs the main job: the DAC at typical
-    make test     # the tests of the measurement scripts
+    make test     # the test command: pytest, signoff run on every configuration, the pending list
 
-The main job runs the step bench at typical and prints VOUT at codes 64 and 192. `signoff` is a required tool (the project's sign-off); the README's test
-command is `./test.sh` (pytest, then `signoff run` whole on every configuration in signoff/,
-then the pending list), which `.ci/run` calls after installing what it needs. The last line of
-`signoff run` decides: **only SIGNOFF PASS is signed off**; SIGNOFF OPEN means every failure is
-on `signoff/pending`.
+The main job runs the step bench at typical and prints VOUT at codes 64 and 192. `make test`
+runs the tests of the measurement scripts, then `signoff run` whole on every configuration in
+`signoff/`, then prints `signoff/pending`. It fails if pytest or any sign-off run fails, and
+`.ci/run` calls it after installing what it needs. `signoff` is a required tool (the project's
+sign-off). The last line of each `signoff run` decides: **only SIGNOFF PASS is signed off**, and
+SIGNOFF OPEN means that every failure is on `signoff/pending`.
+
+Other targets: `make opt` (operating points of the buffer and bias into `doc/buffer_op.md`),
+`make rdac` and `make rdac-check` (the string netlist against its generator), `make clock` and
+`make clock-check` (the benches' digital sources against theirs).
