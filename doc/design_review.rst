@@ -49,7 +49,8 @@ is from the schematic.
      - Loop levels 10 mV apart with 0.5 V on the grid (post/loop.py refuses any other); a 5 mV
        handover sweep; VSW referred to VDD; G2 free to reach VSS.
      - handover (vbs_rev_min_mv at least 0 mV, project row; vsd_tail1_min_mv); loop
-     - Built. Open: handover and loop at typ, slow and fast.
+     - Built. handover at typ: vbs_rev_min_mv 68.0, vsd_tail1_min_mv 139.5 (signoff sim). Open:
+       handover at slow and fast, loop at every corner.
    * - DR5. The wake-up overshoot was neither designed nor measured. The last 0.45 V of a wake
        to code 255 is a linear approach that overshoots by several LSB at 55 degrees of phase
        margin.
@@ -126,7 +127,9 @@ is from the schematic.
      - Keep-alive current into the feed; a power-down pull-down on every idle node of the input
        stage; the handover bench prints the well-to-source voltage.
      - handover over the whole range; signoff's note on the transient fallback
-     - Mended in the circuit. Open: handover at typ, slow and fast.
+     - Mended in the circuit. handover at typ converged by source stepping, without the
+       transient fallback (signoff sim). Open: the well-to-source voltage over the whole range
+       and in power-down, at every corner.
    * - FR4. Pair 1's tail was in triode once the switch held the tail, so pair 2's UGF moved
        against pair 1's with the corner.
      - high
