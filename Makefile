@@ -41,15 +41,15 @@ clean:
 # BENCH-SIDE DIGITAL SOURCES
 # benches/clock.inc, *_codes.inc and ipd_pd.inc are committed beside their generator.
 clock:
-	for w in clock func iq ipd; do \
+	for w in clock func iq lincheck ipd; do \
 	  out=benches/$$w.inc; [ $$w = clock ] || out=benches/$${w}_codes.inc; \
 	  [ $$w = ipd ] && out=benches/ipd_pd.inc; \
 	  $(PYTHON) benches/gen_edges.py $$w > $$out.tmp && mv -f $$out.tmp $$out || exit 1; done
 
 clock-check:
-	@for w in clock func iq ipd; do \
+	@for w in clock func iq lincheck ipd; do \
 	  out=benches/$$w.inc; [ $$w = clock ] || out=benches/$${w}_codes.inc; \
 	  [ $$w = ipd ] && out=benches/ipd_pd.inc; \
 	  $(PYTHON) benches/gen_edges.py $$w | cmp -s - $$out || \
 	  { echo "clock-check: $$out differs from benches/gen_edges.py's output (run make clock)" >&2; exit 1; }; done
-	@echo "clock-check: benches/clock.inc, func_codes.inc, iq_codes.inc and ipd_pd.inc match a fresh generation"
+	@echo "clock-check: benches/clock.inc, func_codes.inc, iq_codes.inc, lincheck_codes.inc and ipd_pd.inc match a fresh generation"

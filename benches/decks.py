@@ -1,12 +1,4 @@
-"""Deck composition and ngspice runs for the command benches (linearity, wake).
-
-signoff runs a command bench once per corner and sample with SIGNOFF_DIR, SIGNOFF_HEADER
-(models, corner, seed, parameters) and SIGNOFF_NETLIST (the cells) set. A deck here is
-composed of the template's title line, the header, the cells, any extra lines (such as a
-.param that picks the run's code), then the rest of the template with $ROOT resolved.
-Several decks can run at once, one ngspice process (one thread) each. A deck that exits
-non-zero or leaves its data file unwritten fails the whole bench.
-"""
+"""Deck composition and ngspice runs for the command benches."""
 
 import os
 import subprocess

@@ -1,10 +1,4 @@
 * Nutrad -- function bench: the whole macro with its sequencer, on transistors
-* PD falls at 2 us with code 8; after the wake-up the code goes to 255 (40 us), 64 (60 us),
-* 192 (80 us) and 128 (100 us); the record ends at 120 us. VDD and DVDD from {vdd}, VREF
-* through 10 ohm, IBIAS from its own bench supply, D, PD and CLK through 1 kOhm with 10 ns
-* edges, VOUT into 5 pF || 1 MOhm. The bench's code is rebuilt from the D sources as v(code).
-* Writes func.dat (time, v(vout), v(ready), v(code)) for post/func.py: err_lsb (worst error
-* of each code against the endpoint line through codes 8 and 255, READY high).
 .include $ROOT/spice/buffer.sp
 .include $ROOT/spice/nutrad_analog.sp
 .include $ROOT/spice/nutrad.sp

@@ -1,24 +1,7 @@
 #!/usr/bin/env python3
-"""Type out the bench-side digital sources of the macro benches, with edges in short segments.
+"""Types out the macro benches' digital sources, each 10 ns edge in 1 ns segments.
 
-The kit's compiled PSP model turned NaN at logic edges taken in long time steps (docs/
-failures.md). Here every 10 ns edge is written as ten 1 ns segments of a PWL source; each
-vertex is a breakpoint, so the simulator crosses the edges in short steps.
-
-  benches/clock.inc       the clock, the waveform of PULSE(0 {vdd} {0.5/fclk} 10n 10n
-                          {0.5/fclk-10n} {1/fclk}) for PERIODS periods, then low. The wake-up
-                          needs 2 + N_BIAS + N_SETTLE = 22 rising edges; 30 leave 8 spare. Once
-                          READY is high the sequencer only holds its state (benches/seqcheck.sp
-                          runs the clock on through ON); stopping it saves most of the steps.
-  benches/func_codes.inc  D0..D7 of the function bench (sources d0s..d7s): code 8 until 40 us,
-                          255 until 60 us, 64 until 80 us, 192 until 100 us, then 128.
-  benches/iq_codes.inc    D0..D7 of the current bench: code 8 until 45 us, 128 until 75 us,
-                          then 255.
-  benches/ipd_pd.inc      PD of the power-down current bench (source pds): high, low from
-                          2 us (wake-up), high again from 40 us (the power-down entered
-                          from ON).
-
-Usage: python3 benches/gen_edges.py clock|func|iq|ipd
+Usage: python3 benches/gen_edges.py clock|func|iq|lincheck|ipd
 """
 
 import sys
@@ -28,6 +11,7 @@ STEPS = 10               # 1 ns segments of a 10 ns edge
 SCHEDULES = {
     "func": [(0e-6, 8), (40e-6, 255), (60e-6, 64), (80e-6, 192), (100e-6, 128)],
     "iq": [(0e-6, 8), (45e-6, 128), (75e-6, 255)],
+    "lincheck": [(0e-6, 255), (40e-6, 8), (70e-6, 64), (100e-6, 128), (130e-6, 192)],
 }
 PD_SCHEDULES = {
     "ipd": [(0e-6, 1), (2e-6, 0), (40e-6, 1)],
@@ -100,7 +84,7 @@ def main():
     elif what in PD_SCHEDULES:
         print("\n".join(pd(what)))
     else:
-        sys.exit("usage: gen_edges.py clock|func|iq|ipd")
+        sys.exit("usage: gen_edges.py clock|func|iq|lincheck|ipd")
 
 
 if __name__ == "__main__":

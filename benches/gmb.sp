@@ -1,8 +1,4 @@
-* Nutrad -- bulk-drive factor of sg13_lv_pmos (design review DR2), one device
-* A single PMOS of pair 2's shape (W/L = 10/2 um) with its source at 0.6 V and its
-* drain at ground (saturated). Its gate is solved for a drain current, then gm and gmb
-* come from 1 mV steps of gate and well. Prints gmb/gm at 0.1 uA with the well 0 and
-* 0.1 V above the source (V_REV), and at 0.8 uA (pair 2's planned current), and I/gm.
+* Nutrad -- bulk-drive factor of sg13_lv_pmos, one device
 .param vs=0.6 vrev=0.1 vgs0=-0.3
 vs  s 0 {vs}
 vb  b 0 {vs+vrev}

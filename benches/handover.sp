@@ -1,17 +1,4 @@
 * Nutrad -- hand-over bench: buffer and bias in unity gain, DC sweep of the input
-* The buffer (INN tied to VOUT) drives 5 pF || 1 MOhm; its input comes from a source through
-* 10 kOhm (the string's order of impedance is far higher, but at DC no current flows).
-* Sweeps VIN from 0.05 V to VDD - 0.05 V in 5 mV steps and prints, over the range where pair 2
-* carries current (switch current above 5 % of the tail):
-*   vbs_rev_min_mv : least well-to-source voltage of pair 2 (reverse > 0; DR4)
-* and over the whole range:
-*   vsd_tail1_min_mv : least source-drain voltage of pair 1's tail (DR4)
-*   vos_span_mv      : spread of VOUT - VIN over 0.05 V .. 1.0 V (systematic offset step)
-*   vin_half_v       : input level where the switch carries half the tail (hand-over centre)
-*   vbs_all_min_mv   : least well-to-source voltage of pair 2 over the whole range (negative:
-*                      forward), and ijunc_pa, the junction current of a lone pair-2 device
-*                      (gate, source and drain tied) with its well that far from its source
-*   vbs_pd_mv        : the same in power-down (EN low, input at 0 V)
 .include $ROOT/spice/buffer.sp
 .param vlo=0.05
 vdd  vdd 0 {vdd}

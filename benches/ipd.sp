@@ -1,7 +1,4 @@
 * Nutrad -- power-down current bench: the macro entered into power-down from ON at code 255
-* (DR1). PD falls at 2 us, READY rises near 24 us, VOUT sits at 0.996 V; PD rises at 40 us.
-* After a fixed 20 us wait, the current from VDD and VREF together is averaged over 60-80 us
-* from the transient. Prints ipd_na; also idvdd_na (the sequencer's own supply, apart).
 .include $ROOT/spice/buffer.sp
 .include $ROOT/spice/nutrad_analog.sp
 .include $ROOT/spice/nutrad.sp

@@ -1,10 +1,4 @@
-* Nutrad -- active current bench: the macro with its sequencer, codes 8, 128 and 255 (DR8)
-* VDD and DVDD are separate sources (the analog current is measured alone); VREF through
-* 10 ohm; IBIAS from its own bench supply (not counted); D, PD and CLK through 1 kOhm with
-* 10 ns edges; VOUT into 5 pF || 1 MOhm. PD falls at 2 us; the sequencer raises READY near
-* 24 us. Code 8 is held until 45 us, 128 until 75 us, then 255. The current from VDD and VREF
-* together is averaged from a transient (not an operating point) over 35-45, 65-75 and
-* 95-105 us, after each code has settled. Prints iq_ua (the worst) and iq_ua_8/128/255.
+* Nutrad -- active current bench: the macro with its sequencer, codes 8, 128 and 255
 .include $ROOT/spice/buffer.sp
 .include $ROOT/spice/nutrad_analog.sp
 .include $ROOT/spice/nutrad.sp

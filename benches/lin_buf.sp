@@ -1,8 +1,4 @@
 * Nutrad -- linearity, part 2: the buffer and bias alone in unity gain, DC sweep of the input
-* Run by benches/linearity.py (command bench linearity) after signoff's header and cells.
-* The buffer drives 5 pF || 1 MOhm; its input comes from a source swept in 1 mV steps from
-* 15 mV to VREF + 10 mV (the taps' range); EN high, CLAMP low. Its input draws no DC current
-* (a gate and a reverse-biased well), so VOUT(code) = VOUT(VTAP(code)). Writes lin_buf.dat.
 .include $ROOT/spice/buffer.sp
 vdd   vdd 0 {vdd}
 vrefn vrefn 0 {vref}

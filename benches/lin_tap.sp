@@ -1,9 +1,4 @@
-* Nutrad -- linearity, part 1: the string and tree alone, codes 8..255 as one DC sweep (DR11)
-* Run by benches/linearity.py (command bench linearity) after signoff's header and cells.
-* A code source vcode (volts = code) is decoded on the bench side by behavioural sources into
-* D0..D7 at VDD levels, each reaching its pin through 1 kOhm; every point of the sweep starts
-* from the last. VREF through 10 ohm with 100 pF at the pin; VTAP loaded by 0.3 pF (the
-* buffer's input). Writes lin_tap.dat (code, v(vtap)).
+* Nutrad -- linearity, part 1: the string and tree alone, codes 8..255 as one DC sweep
 vdd   vdd 0 {vdd}
 vref  vrefs 0 {vref}
 rref  vrefs vref 10

@@ -1,26 +1,20 @@
-* Nutrad -- check of the linearity bench's composition: the connected analog top against the
-* buffer driven on its own at the same tap voltage, at codes 255, 8, 64, 128 and 192
-* Each code: an operating point of the analog top (VTAP and VOUT), then the same VTAP applied
-* from a source to a second buffer and bias, alone; prints top_err_lsb, the largest
-* |VOUT(top) - VOUT(alone)| in LSB of the 1.0 V reference (project row: the composition in
-* benches/linearity.sp holds only while this stays small), and the figures at each code.
+* Nutrad -- linearity composition check: the connected analog top against tree and buffer alone
 .include $ROOT/spice/buffer.sp
 .include $ROOT/spice/nutrad_analog.sp
+* In power-down the tap tree's inner nodes are held by leakage alone, and the operating point
+* at slow failed without a DC path there. 1 pS to ground on every node, ngspice's own gmin.
+.option rshunt=1e12
 vdd   vdd 0 {vdd}
 vref  vrefs 0 {vref}
 rref  vrefs vref 10
 cref  vref 0 100p
 ibias vdd ibias {ibias}
-ven   en 0 {vdd}
+
+* ENABLED AT 2 US, NO SEQUENCER
+* The connected top's operating point at slow converged only from power-down.
+ven   en 0 pwl(0 0 2u 0 2.01u {vdd})
 vcl   clamp 0 0
-vd0 d0s 0 {vdd}
-vd1 d1s 0 {vdd}
-vd2 d2s 0 {vdd}
-vd3 d3s 0 {vdd}
-vd4 d4s 0 {vdd}
-vd5 d5s 0 {vdd}
-vd6 d6s 0 {vdd}
-vd7 d7s 0 {vdd}
+.include $ROOT/benches/lincheck_codes.inc
 r0 d0s d0 1k
 r1 d1s d1 1k
 r2 d2s d2 1k
@@ -32,47 +26,44 @@ r7 d7s d7 1k
 xdut vdd 0 vref ibias en clamp d0 d1 d2 d3 d4 d5 d6 d7 vout nutrad_analog
 cl vout 0 5p
 rl vout 0 1meg
-* the buffer alone, as benches/linearity.sp sweeps it
+
+* THE COMPOSITION: A STRING AND TREE ALONE, AND A BUFFER ALONE ON A COPY OF THAT TAP
+* The copy leaves the lone tree unloaded, as the linearity bench reads it, so loading of the
+* tap by the buffer's input (gate and pair-2 well leakage) shows on the top's side only.
+vref2  vrefs2 0 {vref}
+rref2  vrefs2 vref2 10
+cref2  vref2 0 100p
+ven2   en2 0 {vdd}
+xdac2  vref2 0 vdd en2 d0 d1 d2 d3 d4 d5 d6 d7 vtap2 rdac
 ibias2 vdd ibias2 {ibias}
-vsep  inp2 0 0.5
+bsep  inp2 0 v = v(vtap2)
 xbias2 vdd 0 ibias2 en clamp vout2 off2 offb2 nb2 pb2 vcn2 vsw2 bias
 xbuf2  vdd 0 inp2 vout2 vout2 off2 offb2 nb2 pb2 vcn2 vsw2 en buffer
 cl2 vout2 0 5p
 rl2 vout2 0 1meg
+
 .control
-save vout vout2 xdut.vtap vrefs vdd
-op
-let vs = v(vdd)
-set vh = "$&vs"
-let lsbv = v(vrefs)/256
-set lsb = "$&lsbv"
-set worst = 0
+save vout vout2 vrefs
+tran 20n 160u 0 100n
+let lsb = v(vrefs)[0]/256
+meas tran top255 avg v(vout) from=37u to=40u
+meas tran alone255 avg v(vout2) from=37u to=40u
+meas tran top8 avg v(vout) from=67u to=70u
+meas tran alone8 avg v(vout2) from=67u to=70u
+meas tran top64 avg v(vout) from=97u to=100u
+meas tran alone64 avg v(vout2) from=97u to=100u
+meas tran top128 avg v(vout) from=127u to=130u
+meas tran alone128 avg v(vout2) from=127u to=130u
+meas tran top192 avg v(vout) from=157u to=160u
+meas tran alone192 avg v(vout2) from=157u to=160u
+let worst = 0
 foreach code 255 8 64 128 192
-  if $code < 255
-    let c = $code
-    let k = 0
-    while k < 8
-      let bit = floor(c/2^k + 1e-6) - 2*floor(c/2^(k+1) + 1e-6)
-      let lvl = bit*$vh
-      set lv = "$&lvl"
-      set kk = "$&k"
-      alter vd{$kk} dc = $lv
-      let k = k + 1
-    end
-    op
-  end
-  let vt = v(xdut.vtap)
-  let vo = v(vout)
-  set vts = "$&vt"
-  set vos = "$&vo"
-  alter vsep dc = $vts
-  op
-  let e = abs($vos - v(vout2))/$lsb
+  let e = abs(top{$code} - alone{$code})/lsb
   echo "top_err_lsb_$code = $&e"
-  if e > $worst
-    set worst = "$&e"
+  if e > worst
+    let worst = e
   end
 end
-echo "top_err_lsb = $worst"
+echo "top_err_lsb = $&worst"
 .endc
 .end

@@ -1,12 +1,5 @@
 #!/usr/bin/env python3
-"""Command bench linearity: the string and tree, then the buffer, each in a deck of its own.
-
-The analog top as one DC sweep needed gmin stepping at almost every code, and with both halves
-in one deck (either powered down) the sweep did not converge at the slow corner; each half alone
-sweeps quickly (doc/failures.md). The buffer's input draws no DC current, so VOUT(code) =
-VOUT(VTAP(code)); benches/lincheck.sp holds that to the connected top at five codes. The two
-decks run side by side, then post/linearity.py --composed prints the figures.
-"""
+"""Command bench linearity: the string and tree alone, then the buffer alone, composed."""
 
 import decks
 

@@ -1,12 +1,4 @@
-* Nutrad -- loop bench: buffer and bias, loop gain over the input range (DR3, DR4, DR9)
-* The buffer in unity gain drives 5 pF || 1 MOhm; its input comes from a DC level through
-* 250 kOhm (the string and tree at mid-scale). The loop is broken at the feedback input by
-* Middlebrook's voltage injection: vinj sits between VOUT and INN, where the amplifier's
-* input impedance is far above the output's, so T = -v(vout)/v(inn).
-* Levels: 0.05 V to VDD - 0.05 V in 10 mV steps (0.5 V is on the grid), AC 10 Hz .. 100 MHz.
-* Writes loop.dat (frequency, vin, tre, tim) for post/loop.py, which prints ugf_dev_pct,
-* pm_deg and the rest; prints a0_db_code8 and a0_db_code255 (loop gain at 10 Hz with the
-* input at codes 8 and 255 of the 1.0 V reference: DR9 asks for >= 72 dB).
+* Nutrad -- loop bench: buffer and bias, loop gain over the input range
 .include $ROOT/spice/buffer.sp
 vdd  vdd 0 {vdd}
 ven  en 0 {vdd}

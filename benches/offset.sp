@@ -1,7 +1,4 @@
 * Nutrad -- offset bench: the analog top at code 192, DC
-* Prints vos_mv = VOUT - VTAP (the buffer's offset, pair 2 active at 0.75 V) and, for the
-* datasheet, vout_err_mv = VOUT - 192/256 * VREF (string, tree and buffer together).
-* Judged as the sigma of 30 fixed-seed mismatch runs at typical.
 .include $ROOT/spice/buffer.sp
 .include $ROOT/spice/nutrad_analog.sp
 vdd   vdd 0 {vdd}

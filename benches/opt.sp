@@ -1,8 +1,4 @@
-* Nutrad -- operating points of the buffer and bias (for docs/buffer_op.md, `make opt`)
-* The buffer in unity gain into 5 pF || 1 MOhm, input from a source at 0.3 V (pair 1 carries
-* the tail) and at 0.9 V (pair 2 carries it), EN high, CLAMP low. After each operating point
-* ngspice lists every MOS device's ids, vgs, vds and vdss (`show`); post/op_table.py turns the
-* log into a table of each device's region and margin to saturation.
+* Nutrad -- operating points of the buffer and bias (for doc/buffer_op.md, `make opt`)
 .include $ROOT/spice/buffer.sp
 vdd   vdd 0 {vdd}
 ven   en 0 {vdd}

@@ -1,19 +1,4 @@
 * Nutrad -- rdac alone: tap accuracy, tree settling, reference current, power-down current
-* The block from spice/rdac.sp as xdac. VDD from {vdd}; VREF from {vref} through 10 ohm; EN and
-* D0..D7 from sources at VDD levels through 1 kOhm with 10 ns edges; VTAP loaded by 0.3 pF, the
-* buffer's input. Prints, as "name = number":
-*   tap_err_lsb     worst |VTAP - code*vref/256| / (vref/256) over codes 0 1 8 64 127 128 192
-*                   254 255, each from a DC operating point with EN high
-*   gain_err_lsb    |VTAP - 255*vref/256| / (vref/256) at code 255 (cut switch and 10 ohm)
-*   tap_inl_lsb     worst distance from the line through codes 8 and 255 over those of the
-*                   points from 8 to 255, in LSB of that line's slope
-*   rpath_mid_kohm  resistance seen back into VTAP at code 128 (a 5 nA probe, DC)
-*   iref_ua         current from VREF with EN high (code 255, DC)
-*   tree_settle_us  code 64 -> 192 (D7 rises), from the middle of D7's edge to the last time
-*                   VTAP is more than 0.1 LSB from its DC value at code 192
-*   ipd_na          VDD plus VREF current with EN low at code 255: EN falls at 1 us from ON,
-*                   averaged from 21 us to 41 us (ipd_vdd_a and ipd_vref_a: each source's
-*                   average current in A, negative when it delivers)
 .param en0=1 en1=1 ten=1u tstep=0.5u
 .param a0=0 a1=0 a2=0 a3=0 a4=0 a5=0 a6=0 a7=0
 .param b0=0 b1=0 b2=0 b3=0 b4=0 b5=0 b6=0 b7=0

@@ -1,10 +1,4 @@
 * Nutrad -- rhigh unit spread: the string unit, one of double width and one of half width
-* Each resistor sits alone between a 1 V source and ground (bulk at ground); its resistance
-* is printed from the source current. Run with 30 fixed-seed mismatch samples at typ to read
-* each unit's relative sigma: every instance draws its own mismatch.
-*   r_unit_kohm    the string unit of spice/rdac.sp, w=2u l=5.4u (3.9 kOhm typical)
-*   r_wide_kohm    double width at the same resistance, w=4u l=11.2u
-*   r_narrow_kohm  the plan's 1 um width at the same resistance, w=1u l=2.54u
 vru  au 0 1.0
 xru  au 0 0 rhigh w=2u l=5.4u
 vrw  aw 0 1.0

@@ -1,27 +1,7 @@
 * Nutrad -- seqcheck: the wake-up sequencer's gate netlist alone, on transistors
-* The netlist `seq` (rtl/nutrad_seq.sv through yosys onto the kit's cells, build/seq/seq.sp,
-* included by signoff as a cell) runs on DVDD = {vdd}. CLK at {fclk} and PD come from sources
-* through 1 kOhm with 10 ns edges; each output drives 10 fF. PD starts high (OFF, flops reset),
-* falls at 5 us, and rises again at 33.3 us, in ON and between clock edges.
-* Prints, times from the 50 % crossings of DVDD:
-*   en_us     PD fall to EN rise (2-flop synchroniser: 1 to 2 clock periods)
-*   clamp_us  PD fall to CLAMP fall (EN plus N_BIAS periods)
-*   ready_us  PD fall to READY rise (CLAMP plus N_SETTLE periods)
-*   off_ns    PD rise to the last of EN fall, CLAMP rise and READY fall (asynchronous reset)
-*   idd_na    mean DVDD current over 5 whole clock periods in ON, starting 1 period after READY
-*             rises (from the transient, not .op): leakage plus the clock's switching
-*
-* Convergence: with a plain PULSE clock and the default truncation tolerance this transient
-* stopped at a random clock edge with 'timestep too small', the solution having turned NaN; in a
-* smaller flip-flop run a floating-point trap caught a square root of a negative number inside
-* the kit's PSP model during a Newton iteration at an edge. The breakpoints along each clock edge
-* and trtol=1 (default 7) keep the steps short there. With both, the run completed at typ, slow
-* and fast; trtol=1 alone failed at slow, and the breakpoints alone failed a smaller flip-flop
-* run at ss. This lowers the risk; it does not remove its cause.
 vdvdd DVDD 0 {vdd}
-* CLK: the waveform of PULSE(0 {vdd} {0.5/fclk} 10n 10n {0.5/fclk-10n} {1/fclk}), a rising edge
-* at 0.5/fclk and every period after, each 10 ns edge written as ten 1 ns segments. Each vertex
-* is a breakpoint, so the simulator crosses the edges in short steps (see above).
+* Each 10 ns clock edge is written as ten 1 ns segments: the kit's PSP model turned NaN at edges
+* taken in long steps, and every vertex is a breakpoint (doc/failures.md).
 vclk  clks 0 PWL(0 0 {0.5/fclk} 0
 + {0.5/fclk+1e-9} {vdd*0.1} {0.5/fclk+2e-9} {vdd*0.2} {0.5/fclk+3e-9} {vdd*0.3} {0.5/fclk+4e-9} {vdd*0.4}
 + {0.5/fclk+5e-9} {vdd*0.5} {0.5/fclk+6e-9} {vdd*0.6} {0.5/fclk+7e-9} {vdd*0.7} {0.5/fclk+8e-9} {vdd*0.8} {0.5/fclk+9e-9} {vdd*0.9} {0.5/fclk+10e-9} {vdd*1.0}
@@ -39,6 +19,7 @@ cen    EN    0 10f
 cclamp CLAMP 0 10f
 cready READY 0 10f
 
+* trtol = 1 (default 7) keeps the steps short at the clock edges as well; trtol alone failed at slow
 .option trtol=1
 .csparam vdd={vdd}
 .csparam fclk={fclk}

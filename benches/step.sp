@@ -1,7 +1,4 @@
 * Nutrad -- step bench: the analog top, code 64 -> 192 (D7 rises) through a real edge
-* VREF through 10 ohm, IBIAS 200 nA, D pins through 1 kOhm with 10 ns edges, VOUT into
-* 5 pF || 1 MOhm, EN high and CLAMP low (ON). The step comes at 5 us; the record runs 40 us.
-* Writes step.dat (time, v(vout), v(dstep)) for post/step.py: settle_us (to 0.5 LSB of final).
 .include $ROOT/spice/buffer.sp
 .include $ROOT/spice/nutrad_analog.sp
 vdd   vdd 0 {vdd}

@@ -1,9 +1,4 @@
 * Nutrad -- wake-up bench: the macro with its sequencer, from power-down, at one code
-* Run by benches/wake.py, which puts `.param code = N` ahead of this deck (codes 255, 8 and
-* 176, the hand-over at typical). VDD and DVDD from {vdd}, VREF through 10 ohm with 100 pF at
-* the pin, IBIAS from its own bench supply, D, PD and CLK through 1 kOhm with 10 ns edges,
-* VOUT into 5 pF || 1 MOhm. PD falls at 2 us; the record runs 45 us and goes to
-* wake_{code}.dat (time, v(vout), v(ready), v(pd)).
 .include $ROOT/spice/buffer.sp
 .include $ROOT/spice/nutrad_analog.sp
 .include $ROOT/spice/nutrad.sp
