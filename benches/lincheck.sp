@@ -11,8 +11,9 @@ cref  vref 0 100p
 ibias vdd ibias {ibias}
 
 * ENABLED AT 2 US, NO SEQUENCER
-* The connected top's operating point at slow converged only from power-down.
-ven   en 0 pwl(0 0 2u 0 2.01u {vdd})
+* The connected top's operating point at slow converged only from power-down. EN's edge is
+* ten 1 ns segments, as every bench-side digital edge (doc/failures.md).
+ven   en 0 pwl(0 0 2u 0 {2e-6+1e-9} {vdd*0.1} {2e-6+2e-9} {vdd*0.2} {2e-6+3e-9} {vdd*0.3} {2e-6+4e-9} {vdd*0.4} {2e-6+5e-9} {vdd*0.5} {2e-6+6e-9} {vdd*0.6} {2e-6+7e-9} {vdd*0.7} {2e-6+8e-9} {vdd*0.8} {2e-6+9e-9} {vdd*0.9} {2e-6+10e-9} {vdd*1})
 vcl   clamp 0 0
 .include $ROOT/benches/lincheck_codes.inc
 r0 d0s d0 1k
@@ -45,6 +46,10 @@ rl2 vout2 0 1meg
 .control
 save vout vout2 vrefs
 tran 20n 160u 0 100n
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata lincheck.dat v(vout) v(vout2)
 let lsb = v(vrefs)[0]/256
 meas tran top255 avg v(vout) from=37u to=40u
 meas tran alone255 avg v(vout2) from=37u to=40u
