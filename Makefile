@@ -6,10 +6,12 @@
 #                   signoff/pending.)
 #   make test       the tests of the project's own measurement scripts (pytest)
 #   make opt        the buffer's and bias's operating points at typical -> docs/buffer_op.md
+#   make layout     draws buf_in and buf_out (build/layout/*.gds) and measures two of the kit's
+#                   rules on them (mk/layout.mk)
 #   make signoff    signoff run on every configuration in signoff/ (minutes)
 #
-# Needs: $PDK_ROOT with ihp-sg13g2, yosys (read_slang built in), ngspice, python3 with numpy
-# and pytest, and the signoff tool on PATH.
+# Needs: $PDK_ROOT with ihp-sg13g2, yosys (read_slang built in), ngspice, python3 with numpy,
+# klayout and pytest, and the signoff tool on PATH.
 
 PYTHON ?= python3
 SIGNOFF ?= signoff
@@ -18,10 +20,10 @@ SIGNOFF ?= signoff
 include mk/*.mk
 
 .PHONY: all dac test opt signoff clean clock clock-check
-all: seq dac
+all: seq layout dac
 
 STEP_DAT = build/signoff/nutrad.sim.step/spec/step/typ/step.dat
-dac: seq
+dac: seq layout
 	$(SIGNOFF) sim signoff/nutrad.toml step --corner typ
 	@awk 'NR > 1 && $$1 <= 4.9e-6 { v64 = $$2 } NR > 1 { v192 = $$2 } \
 	  END { if (v64 == "" || v192 == "") exit 1; \
@@ -31,11 +33,11 @@ dac: seq
 test:
 	$(PYTHON) -m pytest -q tests
 
-opt:
+opt: layout
 	$(SIGNOFF) sim signoff/nutrad.toml opt --corner typ
 	$(PYTHON) post/op_table.py build/signoff/nutrad.sim.opt/spec/opt/typ > docs/buffer_op.md
 
-signoff: seq
+signoff: seq layout
 	@for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; \
 	  $(SIGNOFF) run $$c || exit 1; done
 

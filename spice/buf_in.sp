@@ -26,14 +26,13 @@ XMPPD p2d EN VDD VDD  sg13_lv_pmos w=1u l=0.5u ng=1  $ power-down: p2d to VDD, o
 * Each device sits in its own n-well, which is the input.
 XM2P  F1 G2 s2 INP    sg13_lv_pmos w=50u l=2u ng=5   $ ~0.49 uA, weak inversion; 100 um2 for the offset budget
 XM2N  F2 G2 s2 INN    sg13_lv_pmos w=50u l=2u ng=5   $ matched to M2P
-XCWP  INP VSS cparasitic c=70f                       $ well to substrate, ~50 x 6 um well (estimate until extracted)
-XCWN  INN VSS cparasitic c=70f                       $ same for M2N
+* The wells' junction to the substrate is in no model and not in Magic's extraction: the
+* parent (buffer.sp) carries it for the drawn wells, so this file stays the LVS source.
 
 * REPLICA AND LEVEL SHIFTER
 XMR   G2 G2 s2 WR     sg13_lv_pmos w=10u l=2u ng=1   $ 1/5 of M2P at 0.1 uA: the pair's density
 XMB   x x s2 s2       sg13_lv_pmos w=8u l=2u ng=1    $ 0.05 uA on W/L 4: low density
 XMA   VSS x WR WR     sg13_lv_pmos w=1u l=4u ng=1    $ 0.05 uA on W/L 1/4: 16 x MB's density, so WR - S2 = n U_T ln 16
-XCWR  WR VSS cparasitic c=20f                        $ replica well to substrate (estimate)
 
 * POWER-DOWN
 * Every node that the tail and the feed leave without a current is held at VSS, with the

@@ -10,9 +10,11 @@ gate-driven PMOS pair carries the low inputs, a current switch hands its tail to
 driven at its wells, and a replica holds that pair's wells a fixed reverse bias above its
 sources. Targets: 1 LSB INL from 31 mV to 996 mV, under 9 uA, wake-up within 30 us.
 
-**State: first cut of every analog block and the sequencer, on schematics, not yet signed
-off.** The whole DAC with its sequencer converts within 0.05 LSB at typical (func_typ met); the
-macro transients do not yet run through at every corner; see the table and `signoff/pending`.
+**State: first cut of every analog block and the sequencer, not yet signed off.** The
+buffer's input and output stages are drawn (DRC clean, LVS match) and every row now simulates
+them extracted; the other blocks are schematics. The whole DAC with its sequencer converts
+within 0.05 LSB at typical (func_typ met); the macro transients do not yet run through at every
+corner; see the table and `signoff/pending`.
 
 ## Block diagram
 
@@ -34,8 +36,9 @@ macro transients do not yet run through at every corner; see the table and `sign
 
 Files: `spice/` (one block a file: `rdac.sp` typed out by `gen_rdac.py`, `buf_in.sp`,
 `buf_fold.sp`, `buf_out.sp`, `bias.sp`; parents `buffer.sp`, `nutrad_analog.sp`, `nutrad.sp`),
-`rtl/nutrad_seq.sv`, `benches/` (plain ngspice decks), `post/` (measurement scripts),
-`signoff/` (configuration, locked limits, pending list), `docs/`.
+`rtl/nutrad_seq.sv`, `layout/` (KLayout scripts of the drawn cells and the rule measure),
+`benches/` (plain ngspice decks), `post/` (measurement scripts), `signoff/` (configurations,
+locked limits, pending list), `docs/` and `doc/`.
 
 ## Pins
 
@@ -57,9 +60,29 @@ only once all are valid. PD is the sequencer's only reset; there is no power-on 
 supply rise with PD low leaves EN, CLAMP and READY undefined (a power-on reset is on the
 pending list).
 
+## Drawn core
+
+`buf_in` and `buf_out` are drawn by `layout/buf_in.py` and `layout/buf_out.py` from the kit's
+PCells, with every size read from their subcircuits (doc/layout.md). Each has a kind-analog
+configuration (`signoff/buf_in.toml`, `signoff/buf_out.toml`) with a row of its own, and
+`signoff/nutrad.toml` simulates both extracted (`parasitics = "c"`) in every row.
+
+| cell | area | DRC | LVS | own row (typ / slow / fast) |
+|---|---|---|---|---|
+| buf_in | 2177 um2 (183 x 12 um) | 0 errors | match | inwell_vbs: 75.2 / 43.6 / 119.9 mV (>= 0) |
+| buf_out | 4225 um2 (126 x 34 um) | 0 errors | match | outswing_cc: 1.51 / 1.66 / 1.36 pF (1.3 to 1.7) |
+
+Input wells: INP's well is 154 um2 (42 fF of junction at zero bias), INN's two are 214 um2
+(62 fF); Magic puts 30.7 fF of wiring on INP. The extraction gives no well junction, and
+signoff's lvs takes no estimated load (the kit's cparasitic counts as an ideal element) in a
+drawn cell's schematic, so the junction of the drawn input wells stands in the parent
+`spice/buffer.sp`, under the schematic and the extracted cell alike. The handover bench at typ
+on the extracted cells gives vbs_rev_min_mv = 75.2 mV (68.0 mV on the schematic). The table
+below was not rerun on the extracted cells.
+
 ## Results
 
-Every figure is from the schematic (no block is drawn yet), from `signoff run
+Every figure is from the schematic (no block was drawn then), from `signoff run
 signoff/nutrad.toml` in `.ci/run` on a clean clone on 2026-12-25 (spec/values.csv); none comes
 from an extracted layout or the model. "-" means no figure (the run does not go through).
 
@@ -92,7 +115,8 @@ on 8 cores.
 
 ## Set-up
 
-    make          # builds the sequencer netlist, runs the main job: the DAC at typical
+    make          # builds the sequencer netlist and the drawn cells, runs the main job
+    make layout   # draws build/layout/buf_in.gds and buf_out.gds, measures LU.b and wide-metal space
     make test     # the tests of the measurement scripts
 
 The main job runs the step bench at typical and prints VOUT at codes 64 and 192. `signoff` is a required tool (the project's sign-off); the README's test
