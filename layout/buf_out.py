@@ -1,5 +1,5 @@
 """Layout of buf_out: the output device, the sink and the OFF logic in one row under Metal3
-tracks, with the Miller cap_cmim to their right.
+tracks, with the Miller cap_cmim above them.
 
 Usage: buf_out.py [SCHEMATIC] [GDS]   (defaults spice/buf_out.sp, build/layout/buf_out.gds)
 """
@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from common import TAP, Canvas, Subcircuit, Tap, place_row, tap  # noqa: E402
+from common import TAP, Canvas, Subcircuit, Tap, pcell_text, place_row, tap  # noqa: E402
 
 CELL = "buf_out"
 schematic = sys.argv[1] if len(sys.argv) > 1 else f"spice/{CELL}.sp"
@@ -35,24 +35,24 @@ strip.connect()
 canvas.channel(0.0, ["VSS", "VDD", "EN", "enb", "NB", "nbo", "O1", "OFFB", "OFF", "VOUT", "CC"])
 
 # MILLER CAPACITOR
-# Bottom plate (Metal5) on VOUT through a stack beside it; the top plate (TopMetal1) runs
-# out over the plate's edge to a TopVia1 on a Metal5 island, and down to the CC track.
+# Above the row. The bottom plate (Metal5) reaches down to the VOUT track; the top plate
+# (TopMetal1) runs down over the plate's edge to a TopVia1 on a Metal5 island over the CC track.
 top_net, bottom_net, w, l = circuit.cmim("XCC1")
-x0 = max(part.right for part in parts) + 9.0
-y0 = min(part.bottom for part in parts)
-canvas.pcell("cmim", x0, y0, w=f"{w:g}u", l=f"{l:g}u")
+x0 = min(part.left for part in parts) + 1.0
+y0 = max(max(part.top for part in parts), max(canvas.tracks.values())) + 2.5
+canvas.pcell("cmim", x0, y0, w=pcell_text(w), l=pcell_text(l))
 
-x_bottom = x0 - 2.5
-y = canvas.reach(bottom_net, x_bottom)
-canvas.via(x_bottom, y, "Metal3", "Metal5")
-canvas.box("Metal5", x_bottom - 0.3, y - 0.3, x0, y + 0.3)
+x = x0 + 5.0
+y = canvas.reach(bottom_net, x)
+canvas.via(x, y, "Metal3", "Metal5")
+canvas.box("Metal5", x - 0.3, y - 0.3, x + 0.3, y0)
 
-x_top = x0 - 7.0
-y = canvas.reach(top_net, x_top)
-canvas.via(x_top, y, "Metal3", "Metal5")
-canvas.box("Metal5", x_top - 0.5, y - 0.5, x_top + 0.5, y + 0.5)
-canvas.box("TopVia1", x_top - 0.21, y - 0.21, x_top + 0.21, y + 0.21)
-canvas.box("TopMetal1", x_top - 1.0, y - 1.0, x0 + 2.0, y + 1.0)
+x = x0 + 15.0
+y = canvas.reach(top_net, x)
+canvas.via(x, y, "Metal3", "Metal5")
+canvas.box("Metal5", x - 0.5, y - 0.5, x + 0.5, y + 0.5)
+canvas.box("TopVia1", x - 0.21, y - 0.21, x + 0.21, y + 0.21)
+canvas.box("TopMetal1", x - 1.0, y - 1.0, x + 1.0, y0 + 2.0)
 
 canvas.finish(circuit.ports)
 canvas.write(target)

@@ -12,7 +12,8 @@ sys.path.insert(0, str(ROOT / "layout"))
 import rules  # noqa: E402
 
 LAYERS = {"Activ": (1, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
-          "Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "TopMetal2": (134, 0)}
+          "Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0),
+          "Metal5": (67, 0), "TopMetal2": (134, 0)}
 
 
 def gds(path, shapes, tops=1):
@@ -122,12 +123,20 @@ def test_wide_space(tmp_path, layer, rule, width, space, run, expected, wide_fir
     assert counts(path)[rule] == expected
 
 
+@pytest.mark.parametrize("n", [3, 4, 5])
+def test_wide_space_upper_metals(tmp_path, n):
+    found = counts(gds(tmp_path / "w.gds", pair(f"Metal{n}", 0.40, 0.23, 1.5)))
+    assert found[f"M{n}.e"] == 1
+    assert sum(found.values()) == 1
+
+
+@pytest.mark.parametrize("layer, rule", [("Metal1", "M1.f"), ("Metal3", "M3.f")])
 @pytest.mark.parametrize("space, run, expected", [(0.5, 11, 1), (0.65, 11, 0), (0.5, 9, 0)])
-def test_ten_micron_rule(tmp_path, space, run, expected):
-    shapes = [("Metal3", 0, 0, 11, 12), ("Metal3", 11 + space, 0, 11.5 + space, run)]
+def test_ten_micron_rule(tmp_path, layer, rule, space, run, expected):
+    shapes = [(layer, 0, 0, 11, 12), (layer, 11 + space, 0, 11.5 + space, run)]
     found = counts(gds(tmp_path / "w.gds", shapes))
-    assert found["M3.f"] == expected
-    assert found["M3.e"] == 0
+    assert found[rule] == expected
+    assert found[rule.replace(".f", ".e")] == 0
 
 
 @pytest.mark.parametrize("space, run, expected", [(4.9, 60, 1), (5.1, 60, 0), (4.9, 45, 0)])

@@ -70,14 +70,15 @@ configuration (`signoff/buf_in.toml`, `signoff/buf_out.toml`) with a row of its 
 | cell | area | DRC | LVS | own row (typ / slow / fast) |
 |---|---|---|---|---|
 | buf_in | 2177 um2 (183 x 12 um) | 0 errors | match | inwell_vbs: 75.2 / 43.6 / 119.9 mV (>= 0) |
-| buf_out | 4225 um2 (126 x 34 um) | 0 errors | match | outswing_cc: 1.51 / 1.66 / 1.36 pF (1.3 to 1.7) |
+| buf_out | 3688 um2 (85 x 44 um) | 0 errors | match | outswing_cc: 1.51 / 1.66 / 1.36 pF (1.3 to 1.7) |
 
 Input wells: INP's well is 154 um2 (42 fF of junction at zero bias), INN's two are 214 um2
 (62 fF); Magic puts 30.7 fF of wiring on INP. The extraction gives no well junction, and
 signoff's lvs takes no estimated load (the kit's cparasitic counts as an ideal element) in a
 drawn cell's schematic, so the junction of the drawn input wells stands in the parent
-`spice/buffer.sp`, under the schematic and the extracted cell alike. The handover bench at typ
-on the extracted cells gives vbs_rev_min_mv = 75.2 mV (68.0 mV on the schematic). The table
+`spice/buffer.sp`, under the schematic and the extracted cell alike. At typ, on the extracted
+cells (schematic in brackets, same sources): handover vbs_rev_min_mv 75.2 mV (68.0), step
+settle_us 6.01 us (5.89), loop ugf_dev_pct 17.8 % (18.7) and pm_deg 68.7 (69.0). The table
 below was not rerun on the extracted cells.
 
 ## Results

@@ -48,11 +48,11 @@ in three wells, then the replica well (WR: MR and MA) and the level shifter's we
 ## buf_out
 
 The row holds the NMOS group (sink MSNK, NB pass switch MPASS, MGND, the inverter's NMOS) and
-the VDD well (output device MO, MOFF, the inverter's PMOS). The cap_cmim stands to the right:
-its bottom plate (Metal5) is on VOUT through a via stack beside it, and its top plate
-(TopMetal1, the PLUS pin) runs out over the plate's edge to a TopVia1 on a Metal5 island and
-down to the CC track. OFF is a port that no device inside uses; it is a labelled track of its
-own.
+the VDD well (output device MO, MOFF, the inverter's PMOS). The cap_cmim stands above the sink:
+its bottom plate (Metal5) reaches down to a via stack on the VOUT track, and its top plate
+(TopMetal1, the PLUS pin) runs down over the plate's edge to a TopVia1 on a Metal5 island and a
+via stack on the CC track. OFF is a port that no device inside uses; it is a labelled track of
+its own.
 
 ## Wells and extraction
 
@@ -82,14 +82,26 @@ parasitics "c", three corners each).
 | cell | size | area | DRC | LVS | row | typ | slow | fast |
 |---|---|---|---|---|---|---|---|---|
 | buf_in | 183.1 x 11.9 um | 2177 um2 | 0 errors | match | inwell_vbs >= 0 mV | 75.2 | 43.6 | 119.9 |
-| buf_out | 125.6 x 33.6 um | 4225 um2 | 0 errors | match | outswing_cc 1.3 to 1.7 pF | 1.51 | 1.66 | 1.36 |
+| buf_out | 84.5 x 43.7 um | 3688 um2 | 0 errors | match | outswing_cc 1.3 to 1.7 pF | 1.51 | 1.66 | 1.36 |
 
 `make layout` reports no LU.b or wide-metal violation on either cell. With both cells
-extracted in signoff/nutrad.toml, the handover bench at typ gives vbs_rev_min_mv = 75.2 mV
-(the schematic gives 68.0 mV in the same run set-up).
+extracted in signoff/nutrad.toml, three benches were run at typ alone (`signoff sim`), each
+also with `--schematic` on the same sources; bias, buf_fold and rdac are schematics in both.
+
+| bench, figure (typ) | both cells extracted | schematic |
+|---|---|---|
+| handover, vbs_rev_min_mv | 75.2 | 68.0 |
+| step, settle_us | 6.01 | 5.89 |
+| loop, ugf_dev_pct | 17.8 | 18.7 |
+| loop, pm_deg | 68.7 | 69.0 |
+
+No other bench or corner has been run on the extracted cells.
 
 ## Open
 
-- The rows are long and flat (buf_in 15 : 1): a second row of devices would halve the width.
-- The cmim sits beside the row; above it, buf_out would be about 15 % smaller.
+- The rows are long and flat (buf_in 15 : 1). A second row of devices would halve buf_in's
+  width, but with tracks over each row and links between them it came out larger in a first
+  estimate (about 2750 um2), so the single row stays.
+- In buf_out the sink sets the width (six 4 um fingers of L = 10 um in line) and the cmim
+  covers only a third of it.
 - Only the two input wells carry a junction estimate (see above).
