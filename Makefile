@@ -5,11 +5,11 @@ SIGNOFF ?= signoff
 include mk/*.mk
 
 .PHONY: all dac test opt clean clock clock-check
-all: seq dac
+all: seq layout dac
 
 # MAIN JOB
 STEP_DAT = build/signoff/nutrad.sim.step/spec/step/typ/step.dat
-dac: seq
+dac: seq layout
 	$(SIGNOFF) sim signoff/nutrad.toml step --corner typ
 	@awk 'NR > 1 && $$1 <= 4.9e-6 { v64 = $$2 } NR > 1 { v192 = $$2 } \
 	  END { if (v64 == "" || v192 == "") exit 1; \
@@ -18,7 +18,7 @@ dac: seq
 
 # TEST COMMAND
 # Every configuration runs even after a failure, so that one run shows all that is open.
-test: seq
+test: seq layout
 	@status=0; \
 	$(PYTHON) -m pytest -q tests || status=1; \
 	for c in signoff/*.toml; do \
@@ -30,7 +30,7 @@ test: seq
 	exit $$status
 
 # OPERATING POINTS
-opt:
+opt: layout
 	$(SIGNOFF) sim signoff/nutrad.toml opt --corner typ
 	$(PYTHON) post/op_table.py build/signoff/nutrad.sim.opt/spec/opt/typ > doc/buffer_op.md.tmp
 	mv -f doc/buffer_op.md.tmp doc/buffer_op.md
