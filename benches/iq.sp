@@ -3,8 +3,10 @@
 .include $ROOT/spice/nutrad_analog.sp
 .include $ROOT/spice/nutrad.sp
 * In power-down the tap tree's inner nodes are held by leakage alone, and the operating point
-* at slow failed without a DC path there. 1 pS to ground on every node, ngspice's own gmin.
-.option rshunt=1e12
+* at slow failed without a DC path there: 10 pS to ground on every node (10 pA at 1 V). The
+* transient stopped now and then at an internal edge: 1 fF on every node, less than the wire
+* load of any drawn node.
+.option rshunt=1e11 cshunt=1e-15
 vdd   vdd 0 {vdd}
 vdvdd dvdd 0 {vdd}
 vref  vrefs 0 {vref}

@@ -26,11 +26,10 @@ canvas = Canvas(CELL)
 # Each group is one n-well (its net) or the substrate (None). A well's tie sits among its
 # devices to keep every P+ area within 20 um of it (LU.a).
 groups = [
-    (None, [tap("ptap1"), mos("XMN0"), mos("XMN1"), mos("XMN2"), mos("XMN3"), tap("ptap1"),
-            mos("XMIEN"), mos("XMK1"), mos("XMK2"), mos("XMK3"), mos("XMK4"), mos("XMK5"),
-            mos("XMK6"), mos("XMK7"), tap("ptap1")]),
-    ("VDD", [mos("XMT1"), mos("XMTK"), mos("XMP0"), tap("ntap1"), mos("XMP1"), mos("XMP2"),
-             mos("XMPPD"), mos("XMIEP")]),
+    (None, [tap("ptap1"), mos("XMN0"), tap("ptap1"), mos("XMN1"), mos("XMN2"), tap("ptap1"),
+            mos("XMN3"), tap("ptap1"), mos("XMIEN"), mos("XMK4"), mos("XMK5"), mos("XMK6"), mos("XMK7"), tap("ptap1")]),
+    ("VDD", [mos("XMT1"), mos("XMTK"), mos("XMFS"), mos("XMP0"), tap("ntap1"), mos("XMP1"),
+             mos("XMP2"), mos("XMPPD"), mos("XMIEP")]),
 
     # pair 1 ABBA between dummies, then the switch
     ("s1", [dummy("XM1P", "s1", 0.5), mos("XM1P", 0.5), mos("XM1N", 0.5), tap("ntap1"),
@@ -48,7 +47,7 @@ groups = [
 ]
 
 parts = place_row(canvas, groups)
-canvas.channel(0.0, ["VSS", "VDD", "EN", "enb", "PB", "VSW", "s1", "swd", "p2d", "F1", "F2",
+canvas.channel(0.0, ["VSS", "VDD", "EN", "enb", "PB", "VSW", "s1", "swd", "vf", "p2d", "F1", "F2",
                      "INP", "INN", "s2", "G2", "WR", "x"])
 canvas.finish(circuit.ports)
 canvas.write(target)
