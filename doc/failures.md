@@ -29,6 +29,31 @@ Each: symptom, cause, fix. Runs on the schematic, `signoff sim` at one corner.
   to +11 % and the low end to +7 % at typ (scratch loop runs); the pair-2 share was then set
   again from the loop bench.
 
+- **Pair-2 feed gain moved with process.** Symptom: after the feed mirrors were shortened to
+  L = 2 um, the loop's pair-2 plateau read -25 % at slow and +25 % at fast against 0.5 V. Cause:
+  a one-point probe of the device currents at fast showed MN1 carrying 0.84 x MN0 instead of
+  0.5 (DIBL, its drain at ~1 V against the diode's 0.18 V, weak inversion at 85 C), and MN2 0.78
+  x; at slow both were 0.51. Fix: the NMOS mirrors back at L = 10 um (the PMOS side stays short,
+  where p2d's gate area counts), the pair-2 share set again from the loop at three corners:
+  ugf_flat 16.0 %, 7.0 % and 19.8 % (slow, typ, fast; schematic).
+- **Power-down current 219 nA at fast after the new pull-downs.** Symptom: ipd at fast read
+  218.8 nA once buf_in's idle nodes were pulled to VSS in power-down. Cause: a node held at VSS
+  puts the whole supply across the short, wide PMOS above it (the pair-2 feed MP1, pair 1's
+  tail, the cascode-line mirror), and the fold's cascodes leaked into the pulled folding nodes.
+  Fix: no pull-down on S1, F1 and F2; PMOS stack switches on enb above the pair-2 feed (MFS) and
+  the cascode-line mirror (MPBS): 58.7 nA at fast (schematic).
+- **Composition check fed the loaded tap.** Symptom: lincheck read exactly 0 LSB. Cause: its
+  lone buffer took a copy of the connected top's own tap, which already carried the buffer's
+  loading, so the two sides could not differ. Fix: the lone buffer takes the tap of a second
+  string and tree with nothing on it, as the linearity bench composes them.
+- **Slow tail after the start of the hand-over.** Symptom: wake at code 178, typ: VOUT 0.35 LSB
+  low at READY and still 0.19 LSB low at 30 us (time constant about 7 us); lincheck at slow,
+  code 128: the connected top 1.04 mV low 30 us after the step and still creeping, the lone
+  buffer settled. Cause: while the loop slews, S2, G2 and the replica's well are pushed up to
+  0.85-0.92 V (0.15 V above the input); afterwards, at a few percent of the tail in the switch,
+  G2 (about 200 um2 of pair-2 gate) is discharged only by the replica's sink. Tried: the
+  keep-alive four times larger (7.5 nA): the tail stayed (0.32 LSB at READY). Open.
+
 ## Benches
 - **Timestep too small at the VREF pin.** Symptom: every transient with the string stopped at
   the first edge, "trouble with node vref". Cause, in part: the 10 ohm source with no
@@ -66,8 +91,8 @@ Each: symptom, cause, fix. Runs on the schematic, `signoff sim` at one corner.
   root of a negative number inside the kit's compiled PSP model during a Newton iteration at an
   edge. benches/seqcheck.sp writes the clock as a PWL with 1 ns vertices (breakpoints) and sets
   trtol = 1; with both it completed at typ, slow and fast in plain ngspice runs built like
-  signoff's (about 3 min a corner). Not yet tried on the macro benches; seqcheck is not yet listed
-  in signoff/nutrad.toml.
+  signoff's (about 3 min a corner). seqcheck now has project rows (seq_enable, seq_clamp,
+  seq_ready, seq_off) in signoff/nutrad.toml.
 
 ## Power-down
 - **ipd 140.5 nA at fast (limit 100 nA).** The devices' own currents in a DC operating point
@@ -95,7 +120,11 @@ Each: symptom, cause, fix. Runs on the schematic, `signoff sim` at one corner.
   NMOS on enb in each complement NOR's stack (spice/gen_rdac.py), power-down pull-downs on
   every idle node of buf_in, and `.option rshunt=1e12` in the four macro decks (1 pS to ground
   on every node, the size of ngspice's own gmin). The wake bench then ran at slow: 21.5 us,
-  ready error 0.004 LSB, overshoot 1.46 LSB at code 8.
+  ready error 0.004 LSB, overshoot 1.46 LSB at code 8. After later circuit changes the lincheck
+  operating point at slow failed again at 1 pS; op-only copies converged at 10 pS and 100 pS,
+  and not with more iterations and gmin and source steps. The macro decks and lincheck now
+  carry 10 pS and 1 fF on every node (iq at typ had also stopped once at 23.5 us, "trouble with
+  node ibias").
 
 ## Layout
 - **LVS refused the schematic.** Symptom: signoff's lvs on buf_in: "the schematic holds ideal

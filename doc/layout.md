@@ -30,9 +30,10 @@ on its track (Metal3 pin). Nothing in the cells is wider than 0.3 um except the 
 
 ## buf_in
 
-From left to right: the NMOS group (feed mirrors MN0 to MN3, the EN inverter's NMOS, the
-power-down switches MK1 to MK7), the VDD well (tail MT1, keep-alive MTK, feed diode MP0 and
-mirrors MP1 and MP2, MPPD, the inverter's PMOS), the s1 well (pair 1 and the switch), pair 2
+From left to right: the NMOS group (feed mirrors MN0 to MN3 with a substrate tie between
+every two, the EN inverter's NMOS, the power-down switches MK4 to MK7), the VDD well (tail
+MT1, keep-alive MTK, the feed's stack switch MFS, feed diode MP0 and mirrors MP1 and MP2,
+MPPD, the inverter's PMOS), the s1 well (pair 1 and the switch), pair 2
 in three wells, then the replica well (WR: MR and MA) and the level shifter's well (s2: MB).
 
 - Pair 1 is common-centroid: each device is drawn as two halves of W/2 in the order
