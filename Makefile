@@ -7,6 +7,8 @@
 #   make test       the tests of the project's own measurement scripts (pytest)
 #   make opt        the buffer's and bias's operating points at typical -> docs/buffer_op.md
 #   make signoff    signoff run on every configuration in signoff/ (minutes)
+#   make crossings  the blocks' shortest benches at the crossings -> doc/crossings.md (an hour
+#                   or more, two ngspice at a time; outside CI)
 #
 # Needs: $PDK_ROOT with ihp-sg13g2, yosys (read_slang built in), ngspice, python3 with numpy
 # and pytest, and the signoff tool on PATH.
