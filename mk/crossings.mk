@@ -31,16 +31,17 @@ CROSSINGS_ALL = $(foreach c,$(CROSSINGS),$(foreach b,$(call crossing_benches,$(c
 CROSSINGS_PAIRED = $(filter %/linearity.rc,$(CROSSINGS_ALL))
 CROSSINGS_SINGLE = $(filter-out %/linearity.rc,$(CROSSINGS_ALL))
 
-# Each run keeps signoff's exit status, its printed output and the commit it ran from beside
+# Each run keeps signoff's exit status, its printed output and the commit of its sources beside
 # its folder. A run that fails still leaves its .rc, so the table lists it and make goes on.
-# Only the files that make the figures count towards a dirty tree.
-CROSSINGS_SOURCES = spice benches signoff post mk/crossings.toml
+# The commit is the last one that changed a file the figures come from, so that committing the
+# table itself does not split one set of runs across two commits.
+CROSSINGS_SOURCES = spice benches signoff post rtl mk/seq.tcl mk/crossings.toml ':!post/crossings.py'
 
 define CROSSING_RUN
 $(CROSSINGS_OUT)/$(1)/$(2).rc: | build/seq/seq.sp
 	@mkdir -p $$(@D)
 	@rm -f $$@
-	@commit=$$$$(git rev-parse --short=12 HEAD); \
+	@commit=$$$$(git log -1 --format=%h --abbrev=12 -- $(CROSSINGS_SOURCES)); \
 	git diff --quiet HEAD -- $(CROSSINGS_SOURCES) || commit="$$$$commit+changes"; \
 	echo "$$$$commit $$$$(date -u +%Y-%m-%d)" > $(CROSSINGS_OUT)/$(1)/$(2).commit
 	@echo "crossings: $(2) at $(1)"
@@ -58,8 +59,11 @@ crossings: seq
 crossings-single: $(CROSSINGS_SINGLE)
 crossings-paired: $(CROSSINGS_PAIRED)
 
+crossings_comma = ,
+crossings_space = $() $()
 crossings-table:
-	$(PYTHON) post/crossings.py $(CROSSINGS_OUT) $(foreach c,$(CROSSINGS),$(c)="$(CROSSING_$(c))") \
+	$(PYTHON) post/crossings.py $(CROSSINGS_OUT) \
+	  $(foreach c,$(CROSSINGS),$(c)="$(CROSSING_$(c)):$(subst $(crossings_space),$(crossings_comma),$(call crossing_benches,$(c)))") \
 	  > $(CROSSINGS_DOC).tmp && mv -f $(CROSSINGS_DOC).tmp $(CROSSINGS_DOC)
 
 crossings-clean:

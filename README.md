@@ -94,6 +94,7 @@ on 8 cores.
 
     make          # builds the sequencer netlist, runs the main job: the DAC at typical
     make test     # the tests of the measurement scripts
+    make crossings  # the blocks' shortest benches at the crossings -> doc/crossings.md (outside CI)
 
 The main job runs the step bench at typical and prints VOUT at codes 64 and 192. `signoff` is a required tool (the project's sign-off); the README's test
 command is `./test.sh` (pytest, then `signoff run` whole on every configuration in signoff/,
