@@ -79,3 +79,20 @@ Each: symptom, cause, fix. Runs on the schematic, `signoff sim` at one corner.
   leakage). Open. Next: start the macro benches from zero with the supplies ramped over 1 us and
   PD high (the power-up rule), with `uic`, and write PD's edges in 1 ns segments as well (the
   ipd record stops at PD's rising edge at fast).
+
+## Crossings
+The shortest benches at the crossings (`make crossings`, doc/crossings.md), on the schematic.
+- **rdac bench hangs at ss, 1.08 V, -20 C with wcs resistors.** Symptom: the operating point
+  at code 128 fails (gmin and source stepping), and the transient operating point had not
+  finished when signoff stopped it at 30 min. With bcs resistors at the same transistor corner
+  it ran through. Cause, in part: at mid-scale the tree's gates are barely on at ss and -20 C,
+  and its inner nodes have no other DC path. Fix, not yet in the deck: the same deck with
+  `.option rshunt=1e12` (1 pS on every node, as in the ipd bench) ran through in plain ngspice,
+  with rpath_mid_kohm = 1215 and tree_settle_us = 1.53.
+- **ipd about 2x the limit at ff, 85 C.** Symptom: 206 nA at 1.08 V with bcs resistors and
+  219 nA at 1.32 V with wcs resistors, against 39.7 nA at ss, 1.32 V, 85 C and 27.5 nA in the
+  earlier DC operating point at fast. Cause not found yet; the sequencer's own DVDD current
+  (254 and 329 nA) is not in the figure. Open.
+- **ipd transient stops at fast, -20 C and at typical with bcs passives.** 'Timestep too small'
+  at node vref (17.5 us) and at node ibias (15.5 us), during the wake-up before the window.
+  Open.
