@@ -1,4 +1,7 @@
 * Nutrad -- rdac alone: tap accuracy, tree settling, reference current, power-down current
+* At ss and -20 C the tree's inner nodes have no DC path but leakage, and the operating point at
+* code 128 failed: 1 pS to ground on every node, ngspice's own gmin.
+.option rshunt=1e12
 .param en0=1 en1=1 ten=1u tstep=0.5u
 .param a0=0 a1=0 a2=0 a3=0 a4=0 a5=0 a6=0 a7=0
 .param b0=0 b1=0 b2=0 b3=0 b4=0 b5=0 b6=0 b7=0

@@ -113,4 +113,6 @@ SIGNOFF OPEN means that every failure is on `signoff/pending`.
 
 Other targets: `make opt` (operating points of the buffer and bias into `doc/buffer_op.md`),
 `make rdac` and `make rdac-check` (the string netlist against its generator), `make clock` and
-`make clock-check` (the benches' digital sources against theirs).
+`make clock-check` (the benches' digital sources against theirs), `make layout` (the drawn
+cells and the rule measure) and `make crossings` (the blocks' shortest benches at the
+specification's crossings, outside CI, into `doc/crossings.md`).
