@@ -1,6 +1,9 @@
 * Nutrad -- offset bench: the analog top at code 192, DC
 .include $ROOT/spice/buffer.sp
 .include $ROOT/spice/nutrad_analog.sp
+* The analog top's operating point at slow and in some mismatch samples converged only by the
+* transient fallback, or failed: 10 pS and 1 fF on every node, as in the macro decks.
+.option rshunt=1e11 cshunt=1e-15
 vdd   vdd 0 {vdd}
 vref  vrefs 0 {vref}
 rref  vrefs vref 10
@@ -23,7 +26,6 @@ xdut vdd 0 vref ibias en clamp d0 d1 d2 d3 d4 d5 d6 d7 vout nutrad_analog
 cl vout 0 5p
 rl vout 0 1meg
 .control
-option klu
 op
 let vos = 1000*(v(vout) - v(xdut.vtap))
 let verr = 1000*(v(vout) - 192/256*v(vrefs))

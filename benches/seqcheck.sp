@@ -10,7 +10,7 @@ vclk  clks 0 PWL(0 0 {0.5/fclk} 0
 + {1/fclk+5e-9} {vdd*0.5} {1/fclk+6e-9} {vdd*0.4} {1/fclk+7e-9} {vdd*0.3} {1/fclk+8e-9} {vdd*0.2} {1/fclk+9e-9} {vdd*0.1} {1/fclk+10e-9} {vdd*0.0}
 + {1.5/fclk} 0) r={0.5/fclk}
 rclk  clks CLK 1k
-vpd   pds 0 PWL(0 {vdd} 5u {vdd} 5.01u 0 33.3u 0 33.31u {vdd})
+vpd   pds 0 PWL(0 {vdd} 5u {vdd} 5.01u 0 40.3u 0 40.31u {vdd})
 rpd   pds PD 1k
 
 xseq DVDD 0 CLK PD EN CLAMP READY seq
@@ -26,7 +26,7 @@ cready READY 0 10f
 
 .control
 save v(pd) v(en) v(clamp) v(ready) i(vdvdd)
-tran 0.1n 34u 0 10n
+tran 0.1n 41u 0 10n
 let vh = vdd/2
 meas tran t_pdf when v(pd)=vh fall=1
 meas tran t_pdr when v(pd)=vh rise=1

@@ -1,6 +1,9 @@
 * Nutrad -- step bench: the analog top, code 64 -> 192 (D7 rises) through a real edge
 .include $ROOT/spice/buffer.sp
 .include $ROOT/spice/nutrad_analog.sp
+* The analog top's operating point at slow and in some mismatch samples converged only by the
+* transient fallback, or failed: 10 pS and 1 fF on every node, as in the macro decks.
+.option rshunt=1e11 cshunt=1e-15
 vdd   vdd 0 {vdd}
 vref  vrefs 0 {vref}
 rref  vrefs vref 10
@@ -27,7 +30,6 @@ rl vout 0 1meg
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-option klu
 save vout dstep
 tran 20n 40u 0 100n
 wrdata step.dat v(vout) v(dstep)

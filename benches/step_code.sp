@@ -1,6 +1,9 @@
 * Nutrad -- code step of the analog top between two codes set by the command bench
 .include $ROOT/spice/buffer.sp
 .include $ROOT/spice/nutrad_analog.sp
+* The analog top's operating point at slow and in some mismatch samples converged only by the
+* transient fallback, or failed: 10 pS and 1 fF on every node, as in the macro decks.
+.option rshunt=1e11 cshunt=1e-15
 vdd   vdd 0 {vdd}
 vref  vrefs 0 {vref}
 rref  vrefs vref 10

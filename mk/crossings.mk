@@ -4,6 +4,7 @@ CROSSINGS_SAVED_GOAL := $(.DEFAULT_GOAL)
 PYTHON   ?= python3
 SIGNOFF  ?= signoff
 CROSSINGS_OUT = build/crossings
+CROSSINGS_JOBS ?= 2
 CROSSINGS_DOC = doc/crossings.md
 
 # CROSSINGS
@@ -38,7 +39,7 @@ CROSSINGS_SINGLE = $(filter-out %/linearity.rc,$(CROSSINGS_ALL))
 CROSSINGS_SOURCES = spice benches signoff post rtl mk/seq.tcl mk/crossings.toml ':!post/crossings.py'
 
 define CROSSING_RUN
-$(CROSSINGS_OUT)/$(1)/$(2).rc: | build/seq/seq.sp
+$(CROSSINGS_OUT)/$(1)/$(2).rc: | build/seq/seq.sp build/layout/buf_in.gds build/layout/buf_out.gds
 	@mkdir -p $$(@D)
 	@rm -f $$@
 	@commit=$$$$(git log -1 --format=%h --abbrev=12 -- $(CROSSINGS_SOURCES)); \
@@ -51,8 +52,8 @@ endef
 $(foreach c,$(CROSSINGS),$(foreach b,$(call crossing_benches,$(c)),$(eval $(call CROSSING_RUN,$(c),$(b)))))
 
 .PHONY: crossings crossings-single crossings-paired crossings-table crossings-clean
-crossings: seq
-	$(MAKE) -j 2 crossings-single
+crossings: seq layout
+	$(MAKE) -j $(CROSSINGS_JOBS) crossings-single
 	$(MAKE) -j 1 crossings-paired
 	$(MAKE) crossings-table
 

@@ -2,9 +2,9 @@
 .subckt buf_fold VDD VSS F1 F2 O1 NB VCN EN
 
 * SINKS
-XMS1  F1 NB s1 VSS    sg13_lv_nmos w=16u l=10u ng=2  $ 0.8 uA (4 x bias diode 4/10): above a pair-2 device's current; 160 um2 for matching
+XMS1  F1 NB s1 VSS    sg13_lv_nmos w=24u l=10u ng=3  $ 1.2 uA (6 x bias diode 4/10): both sinks must outrun the tail plus the whole pair-2 feed, or F1 and F2 latch high
 XMW1  s1 EN VSS VSS   sg13_lv_nmos w=4u l=0.13u ng=1  $ power-down stack: O1 is held at VDD, and MC1/MS1 alone leaked 31 nA at fast; on, ~1 kOhm
-XMS2  F2 NB s2 VSS    sg13_lv_nmos w=16u l=10u ng=2  $ matched to MS1
+XMS2  F2 NB s2 VSS    sg13_lv_nmos w=24u l=10u ng=3  $ matched to MS1
 XMW2  s2 EN VSS VSS   sg13_lv_nmos w=4u l=0.13u ng=1  $ matched to MW1
 
 * CASCODES

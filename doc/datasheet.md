@@ -34,7 +34,7 @@ bias network and the string, and CLAMP holds VOUT softly at ground with the outp
 | OFF | PD high, asynchronously, from any mode | 0 | 1 | 0 | cut from VREF | softly grounded |
 | BIAS | PD low, at the second rising CLK edge | 1 | 1 | 0 | on | held at ground, output stage off |
 | SETTLE | 6 CLK cycles in BIAS | 1 | 0 | 0 | on | rises to the code's value |
-| ON | 14 CLK cycles in SETTLE | 1 | 0 | 1 | on | valid |
+| ON | 20 CLK cycles in SETTLE | 1 | 0 | 1 | on | valid |
 
-At 1 MHz READY rises 21 us to 22 us after PD falls. Once READY is high, a later code change
+At 1 MHz READY rises 27 us to 28 us after PD falls. Once READY is high, a later code change
 settles with READY held high, because the sequencer does not watch D[7:0].

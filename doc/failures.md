@@ -54,6 +54,16 @@ Each: symptom, cause, fix. Runs on the schematic, `signoff sim` at one corner.
   G2 (about 200 um2 of pair-2 gate) is discharged only by the replica's sink. Tried: the
   keep-alive four times larger (7.5 nA): the tail stayed (0.32 LSB at READY). Open.
 
+- **Buffer latched with VOUT at VDD.** Symptom: the step bench at slow, with buf_in and buf_out
+  extracted, sat at VOUT = 1.061 V at code 64 for the 5 us before the step (step_mv -312 mV),
+  and came down only when the code went to 192; the same deck on the schematics found the right
+  state. Cause: its operating point was a second, stable state. F1 and F2 sat near VDD (1.01 V),
+  so pair 1 had no drain voltage, the switch took the whole tail, and the pair-2 feed (about
+  1.6 uA from MP1) plus the tail exceeded the two fold sinks (2 x 0.8 uA); the surplus left
+  through pair 2's forward-biased source-well junctions, pulling the tap to 0.284 V. Fix: fold
+  sinks at 1.2 uA each, above the tail plus the whole feed; project row step_start (the step's
+  size, 490 to 510 mV) keeps the case.
+
 ## Benches
 - **Timestep too small at the VREF pin.** Symptom: every transient with the string stopped at
   the first edge, "trouble with node vref". Cause, in part: the 10 ohm source with no

@@ -19,7 +19,7 @@ its corners are real.
 | parameter | default | meaning |
 |---|---|---|
 | N_BIAS | 6 | CLK cycles in BIAS, for the bias lines to settle |
-| N_SETTLE | 14 | CLK cycles in SETTLE, for a full-scale rise and settling |
+| N_SETTLE | 20 | CLK cycles in SETTLE, for a full-scale rise and settling |
 
 ## States
 
@@ -40,14 +40,16 @@ PD high clears every flop asynchronously, so OFF follows within a gate delay and
 The release of PD passes two flops on CLK. The first is `sync1` and the second is the EN bit of
 the state register, so BIAS starts at the second rising edge after PD falls (one to two clock
 periods later). CLAMP falls N_BIAS rising edges after EN rises, and READY rises N_SETTLE edges
-after CLAMP falls. With the default counts at 1 MHz, READY comes 21 us to 22 us after PD falls.
+after CLAMP falls. With the default counts at 1 MHz, READY comes 27 us to 28 us after PD falls.
 
 One counter, as narrow as the larger count allows, times BIAS and then SETTLE. It holds in OFF
 and ON, so once READY is high nothing but the clock toggles.
 
-N_SETTLE must cover the slowest full-scale rise at the slowest corner with margin, because READY
-is defined as VOUT within 0.5 LSB of the code held since release. The wake bench checks this at
-the moment READY rises.
+N_SETTLE must cover the slowest wake-up at the slowest corner with margin, because READY is
+defined as VOUT within 0.5 LSB of the code held since release. The wake bench checks this at
+the moment READY rises. The slowest case is not full scale but the code at the start of the
+buffer's hand-over, where VOUT keeps a slow tail: at slow it entered the 0.5 LSB band 25.4 us
+after PD fell, so N_SETTLE went from 14 to 20 (READY at 27.5 us, inside the 30 us row).
 
 ## Power-up
 
@@ -73,6 +75,6 @@ traps:
 ## Verification
 
 The seqcheck bench runs the gate netlist alone at every corner. Project rows hold EN, CLAMP and
-READY to their counts (one to two, 7 to 8 and 21 to 22 clock periods after PD falls) and the
+READY to their counts (one to two, 7 to 8 and 27 to 28 clock periods after PD falls) and the
 return to OFF to within 10 ns of PD rising. The Icarus self-checking bench, the reset test and
 the OpenROAD flow script are not built yet.
