@@ -112,54 +112,74 @@ is from the schematic.
      - KLU dropped from every deck that does not converge with it at every corner. The wake
        bench runs its three codes side by side.
      - wake, func, ipd and lincheck at typ, slow and fast
-     - Fixed in the decks. Open: those runs.
+     - Fixed. KLU is gone from every macro deck and from step and offset; the three wake codes
+       run side by side. The powered-down operating point at slow still failed until a pull-down
+       held each code NOR's stack node and every node got a 10 pS and 1 fF floor
+       (doc/failures.md). wake, func, ipd and lincheck ran at every corner they are judged at
+       (the CI run on the README's date).
    * - FR2. The pair-2 feed was far too slow: about 310 um\ :sup:`2` of gate on a diode fed by
        nanoamps. VOUT crept after READY at the hand-over code, and the UGF notched across the
        hand-over at slow.
      - high
      - Short, narrow feed mirrors, and a keep-alive current from PB into the switch's diode.
-     - wake and step at the worst hand-over code; loop across the hand-over at slow
-     - Mended in the circuit. Open: those runs.
+     - wake and a step (step_ho, project row) at the code where the hand-over starts, found by
+       the handover sweep at each corner; loop at every corner
+     - Partly mended. The feed now follows within a few hundred ns, and the loop has no notch
+       across the hand-over. A slow tail is left at the start of the hand-over: S2, G2 and the
+       replica's well overshoot while the loop slews, and G2 then discharges through the
+       replica's sink alone. READY now comes after 20 settle cycles instead of 14, and the
+       wake's ready error is met at every corner. lincheck at slow stays pending on it.
    * - FR3. Pair 2's idle nodes were held by leakage alone. At 0.05 V its wells sat below their
        sources, outside the handover row's window, and the loop and handover operating points
        needed the transient fallback.
      - high
      - Keep-alive current into the feed; a power-down pull-down on every idle node of the input
        stage; the handover bench prints the well-to-source voltage.
-     - handover over the whole range; signoff's note on the transient fallback
-     - Mended in the circuit. handover at typ converged by source stepping, without the
-       transient fallback (signoff sim). Open: the well-to-source voltage over the whole range
-       and in power-down, at every corner.
+     - handover over the whole range (vbs_all_min_mv, ijunc_pa) and in power-down (vbs_pd_mv)
+     - Mended. In power-down S2, G2, WR and x are held at VSS with the wells near VSS (vbs_pd_mv
+       about 0). Below the hand-over the keep-alive share runs with the wells forward-biased by
+       up to 169 mV at typ (ijunc_pa 3.4 pA, a lone pair-2 device at that bias), stated in the
+       datasheet; where pair 2 carries the signal the handover row holds. Each S1, F1 and F2
+       pull-down was dropped again, since it put the supply across short PMOS and raised the
+       power-down current.
    * - FR4. Pair 1's tail was in triode once the switch held the tail, so pair 2's UGF moved
        against pair 1's with the corner.
      - high
      - The tail at W/L 4 in weak inversion; pair 2's ratio set for the mean gmb/gm.
-     - loop at typ, slow and fast
-     - Mended in the circuit. Open: loop.
+     - loop at typ, slow and fast; handover (vsd_tail1_min_mv)
+     - Mended. A probe of the feed at fast showed DIBL in the short NMOS mirrors doubling pair
+       2's share, so they went back to L = 10 um. The pair-2 share, set from the loop at three
+       corners, gives ugf_flat 18.3, 6.6 and 11.1 % (slow, typ, fast; signoff sim, buf_in and
+       buf_out extracted).
    * - FR5. The clamp release starved NB. The pass device joined the output sink's grounded gate
        to NB, NB dropped for about 2 us, and the wake to code 8 overshot.
      - medium
      - The output sink's gate follows EN, not OFF.
-     - wake at code 8
-     - Mended in the circuit. Open: wake.
+     - wake at code 178, typ, with NB saved (a copy of the wake deck)
+     - Mended. Across the release NB moves by -1.0 and +6.3 mV and VOUT leaves ground within
+       0.3 us of CLAMP falling.
    * - FR6. The slew rate is 0.13 to 0.15 V/us (0.2 uA into 1.5 pF). The step misses the 6 us
        stretch, and READY comes soon after VOUT settles at code 255.
      - medium
      - None yet. More slew within 9 uA is needed.
      - step; wake (ready_err_lsb)
-     - Open.
+     - Open. No slew change. The faster feed and the release fix shortened the 64 to 192 step
+       to 6.2 us at typ and slow (signoff sim, extracted core), and READY now has a margin at
+       every corner, because the settle count rose to 20.
    * - FR7. The loop gain at low codes is short at fast, so the offset at code 8 exceeds that at
        code 64.
      - medium
      - None yet. The output sink needs more headroom.
-     - linearity at the fast, hot, 1.08 V crossing
-     - Open: that crossing run.
+     - linearity at the fast, hot, 1.08 V crossing (make crossings, doc/crossings.md)
+     - Open. The INL at fast is met (the CI run), and the crossing's figures are in
+       doc/crossings.md. The output sink at 31 mV is in triode by construction, so the loop gain at
+       code 8 stays low.
    * - FR8. ``make test`` ran pytest only, and the test command was a separate script.
      - low
      - ``make test`` runs pytest, then ``signoff run`` on every configuration in signoff/, then
        prints signoff/pending, and fails if any of them fails. .ci/run calls it.
      - .ci/run
-     - Done. ``make test`` not yet run whole.
+     - Done. ``.ci/run`` ran ``make test`` whole on a clean clone.
    * - FR9. Two document folders both held review tables.
      - low
      - One folder, doc/, and this one table.
@@ -172,6 +192,5 @@ is from the schematic.
        measurement definitions in doc/. The power-up rule stands in the datasheet and ``por``
        is gone. seqcheck gets project rows.
      - seqcheck at typ, slow and fast
-     - Done for the RTL, the scripts, the make files and the tests. The seqcheck rows hold at
-       typ, slow and fast (signoff sim, gate netlist): ready_us 21.50 at each, off_ns 1.42,
-       2.61 and 0.93. Open: the headers of the circuit files and the decks.
+     - Done. Circuit files and decks keep their title lines. The seqcheck rows hold
+       (ready_us 27.50 after the settle count changed; signoff sim at typ).
