@@ -1,6 +1,6 @@
 * Nutrad -- seqcheck: the wake-up sequencer's gate netlist alone, on transistors
 vdvdd DVDD 0 {vdd}
-* Each 10 ns clock edge is written as ten 1 ns segments: the kit's PSP model turned NaN at edges
+* Each 10 ns edge of CLK and PD is written as ten 1 ns segments: the kit's PSP model turned NaN at edges
 * taken in long steps, and every vertex is a breakpoint (doc/failures.md).
 vclk  clks 0 PWL(0 0 {0.5/fclk} 0
 + {0.5/fclk+1e-9} {vdd*0.1} {0.5/fclk+2e-9} {vdd*0.2} {0.5/fclk+3e-9} {vdd*0.3} {0.5/fclk+4e-9} {vdd*0.4}
@@ -10,7 +10,8 @@ vclk  clks 0 PWL(0 0 {0.5/fclk} 0
 + {1/fclk+5e-9} {vdd*0.5} {1/fclk+6e-9} {vdd*0.4} {1/fclk+7e-9} {vdd*0.3} {1/fclk+8e-9} {vdd*0.2} {1/fclk+9e-9} {vdd*0.1} {1/fclk+10e-9} {vdd*0.0}
 + {1.5/fclk} 0) r={0.5/fclk}
 rclk  clks CLK 1k
-vpd   pds 0 PWL(0 {vdd} 5u {vdd} 5.01u 0 40.3u 0 40.31u {vdd})
+vpd   pds 0 PWL(0 {vdd} 5u {vdd} {5e-6+1e-9} {vdd*0.9} {5e-6+2e-9} {vdd*0.8} {5e-6+3e-9} {vdd*0.7} {5e-6+4e-9} {vdd*0.6} {5e-6+5e-9} {vdd*0.5} {5e-6+6e-9} {vdd*0.4} {5e-6+7e-9} {vdd*0.3} {5e-6+8e-9} {vdd*0.2} {5e-6+9e-9} {vdd*0.1} {5e-6+10e-9} {vdd*0}
++ 40.3u 0 {40.3e-6+1e-9} {vdd*0.1} {40.3e-6+2e-9} {vdd*0.2} {40.3e-6+3e-9} {vdd*0.3} {40.3e-6+4e-9} {vdd*0.4} {40.3e-6+5e-9} {vdd*0.5} {40.3e-6+6e-9} {vdd*0.6} {40.3e-6+7e-9} {vdd*0.7} {40.3e-6+8e-9} {vdd*0.8} {40.3e-6+9e-9} {vdd*0.9} {40.3e-6+10e-9} {vdd*1})
 rpd   pds PD 1k
 
 xseq DVDD 0 CLK PD EN CLAMP READY seq

@@ -45,7 +45,7 @@ set wr_vecnames
 option numdgt=7
 set label = "$&code"
 save vout ready pd
-tran 20n 55u 0 100n
+tran 20n 50u 0 100n
 wrdata wake_{$label}.dat v(vout) v(ready) v(pd)
 .endc
 .end

@@ -10,11 +10,11 @@ gate-driven PMOS pair carries the low inputs, a current switch hands its tail to
 driven at its wells, and a replica holds that pair's wells a fixed reverse bias above its
 sources. Targets: 1 LSB INL from 31 mV to 996 mV, under 9 uA, wake-up within 30 us.
 
-**State: first cut of every analog block and the sequencer, not yet signed off.** The
-buffer's input and output stages are drawn (DRC clean, LVS match) and every row now simulates
-them extracted; the other blocks are schematics. The whole DAC with its sequencer converts
-within 0.05 LSB at typical (func_typ met); the macro transients do not yet run through at every
-corner; see the table and `signoff/pending`.
+**State: every analog block and the sequencer built, the buffer core drawn; not yet signed
+off.** The whole DAC with its sequencer wakes and converts within 0.6 LSB at every corner, and
+every locked row that is built is met at typ, slow and fast. The real-number model, the
+sequencer's own benches and flow, and two planted faults are not built yet, and one project
+row is missed at slow; see the table and `signoff/pending`.
 
 ## Block diagram
 
@@ -48,56 +48,54 @@ failure notes (`failures.md`).
 `buf_in` and `buf_out` are drawn by `layout/buf_in.py` and `layout/buf_out.py` from the kit's
 PCells, with every size read from their subcircuits (doc/layout.md). Each has a kind-analog
 configuration (`signoff/buf_in.toml`, `signoff/buf_out.toml`) with a row of its own, and
-`signoff/nutrad.toml` simulates both extracted (`parasitics = "c"`) in every row.
+`signoff/nutrad.toml` simulates both extracted (`parasitics = "c"`) in every row; rdac, bias,
+buf_fold and the sequencer are schematics. The extraction gives no n-well junction, so the
+junction of the drawn input wells (42 and 62 fF) stands in the parent `spice/buffer.sp`.
 
-| cell | area | DRC | LVS | own row (typ / slow / fast) |
-|---|---|---|---|---|
-| buf_in | 2177 um2 (183 x 12 um) | 0 errors | match | inwell_vbs: 75.2 / 43.6 / 119.9 mV (>= 0) |
-| buf_out | 3688 um2 (85 x 44 um) | 0 errors | match | outswing_cc: 1.51 / 1.66 / 1.36 pF (1.3 to 1.7) |
-
-Input wells: INP's well is 154 um2 (42 fF of junction at zero bias), INN's two are 214 um2
-(62 fF); Magic puts 30.7 fF of wiring on INP. The extraction gives no well junction, and
-signoff's lvs takes no estimated load (the kit's cparasitic counts as an ideal element) in a
-drawn cell's schematic, so the junction of the drawn input wells stands in the parent
-`spice/buffer.sp`, under the schematic and the extracted cell alike. At typ, on the extracted
-cells (schematic in brackets, same sources): handover vbs_rev_min_mv 75.2 mV (68.0), step
-settle_us 6.01 us (5.89), loop ugf_dev_pct 17.8 % (18.7) and pm_deg 68.7 (69.0). The table
-below was not rerun on the extracted cells.
+| cell | area | DRC | LVS |
+|---|---|---|---|
+| buf_in | 2799 um2 | 0 errors | match |
+| buf_out | 3688 um2 | 0 errors | match |
 
 ## Results
 
-Every figure is from the schematic (no block was drawn then), from `signoff run
-signoff/nutrad.toml` in `.ci/run` on a clean clone on 2026-12-25 (spec/values.csv); none comes
-from an extracted layout or the model. "-" means no figure (the run does not go through). The
-run predates the changes that answer the review of the first cut (FR1 to FR5 in
-`doc/design_review.rst`), so the next whole run replaces these figures.
+Every figure is from `.ci/run` on a clean clone on 2026-12-25 (`signoff run` whole, its
+spec/values.csv), with buf_in and buf_out extracted and the other blocks as schematics. None
+comes from the model, which is not built. DNL and offset are over 30 fixed-seed mismatch
+samples at typ.
 
 | row | limit | typ | slow | fast | bench | status |
 |---|---|---|---|---|---|---|
-| inl (LSB) | <= 1 | 0.063 | 0.064 | 0.319 | linearity | met |
-| dnl (LSB, worst of 30 samples) | <= 1 | 0.062 | | | linearity | met |
-| offset sigma (mV, 30 samples) | <= 6 | 2.76 | | | offset | met |
-| ugf_flat (%) | <= 20 | 14.1 | 25.2 | 22.6 | loop | slow and fast missed, pending |
-| pm (deg) | >= 55 | 68.6 | 71.1 | 66.2 | loop | met |
-| settle (us) | <= 15 | 8.56 | 8.88 | 3.38 | step | met (6 us stretch missed at typ and slow) |
-| wake (us) | <= 30 | 21.5 | - | - | wake | typ met; pending at slow and fast |
-| iq (uA, worst of codes 8, 128, 255) | <= 9 | 6.80 | | | iq | met |
-| ipd (nA) | <= 100 | | | - | ipd | pending (27.5 nA in a DC operating point) |
-| func_typ (LSB) | <= 1 | 0.052 | | | func | met |
-| func (LSB) | <= 1 | 0.052 | - | 0.29 | func | pending at slow |
+| inl (LSB) | <= 1 | 0.147 | 0.123 | 0.532 | linearity | met |
+| dnl (LSB, worst of 30 samples) | <= 1 | 0.054 | | | linearity | met |
+| offset sigma (mV, 30 samples) | <= 6 | 3.70 | | | offset | met |
+| ugf_flat (%) | <= 20 | 6.6 | 18.3 | 11.1 | loop | met (10 % stretch met at typ) |
+| pm (deg) | >= 55 | 77.4 | 78.3 | 78.6 | loop | met |
+| settle (us) | <= 15 | 6.10 | 6.27 | 3.33 | step | met (6 us stretch missed at typ and slow) |
+| wake (us) | <= 30 | 27.5 | 27.5 | 27.5 | wake | met |
+| iq (uA, worst of codes 8, 128, 255) | <= 9 | 7.90 | | | iq | met |
+| ipd (nA) | <= 100 | | | 61.1 | ipd | met |
+| func_typ (LSB) | <= 1 | 0.142 | | | func | met |
+| func (LSB) | <= 1 | 0.142 | 0.273 | 0.567 | func | met |
 | model_inl, seq_*, flow_* | | | | | | not built, pending |
-| handover_vbs (mV, project) | >= 0 | 55.4 | 32.8 | 82.6 | handover | met |
-| wake_ready_err (LSB, project) | <= 0.5 | 0.13 | - | - | wake | typ met; pending |
-| lincheck_top (LSB, project) | <= 0.05 | 0.0001 | | 0.0002 | lincheck | met (slow pending) |
+| handover_vbs (mV, project) | >= 0 | 79.6 | 47.6 | 122.7 | handover | met |
+| wake_ready_err (LSB, project) | <= 0.5 | 0.185 | 0.006 | 0.019 | wake | met |
+| step_ho_settle (us, project) | <= 15 | 3.62 | 3.69 | 3.94 | step_ho | met |
+| step_start (mV, project) | 490 to 510 | 498.6 | 498.7 | 498.3 | step | met |
+| lincheck_top (LSB, project) | <= 0.05 | 0.026 | 0.263 | 0.021 | lincheck | missed at slow, pending |
+| seq_* (project, gate netlist) | | | | | seqcheck | typ and fast met; slow pending |
 
-Wake overshoot (stretch, project): 6.7 LSB at code 8, typ (printed, gates nothing). Loop gain
-at 10 Hz: 39.7 dB at code 8, 75.8 dB at code 255 (typ): the output sink leaves saturation at
-31 mV. The buffer's and bias's operating points at typical are in doc/buffer_op.md (`make opt`).
+Wake overshoot (stretch, project): 1.28, 3.35 and 0.30 LSB (typ, slow, fast), at the code where
+the hand-over starts. Below the hand-over pair 2's wells are forward biased by up to 152, 196 and
+109 mV (typ, slow, fast), a junction current of 2.4 pA, 0.02 pA and 235 pA for a lone pair-2
+device at that bias (handover bench). The buffer's and bias's operating points at typical are
+in doc/buffer_op.md (`make opt`).
 
-CPU time per run (one ngspice thread): gmb, handover a few s; step 30-45 s; loop ~75 s;
-linearity ~1 min (each of 30 samples too); offset ~15 s a sample; lincheck ~5 min; iq, ipd,
-func ~6 min; wake ~15 min a corner. `.ci/run` in a clean clone with an empty HOME took 24 min
-on 8 cores.
+CPU time per run (one ngspice thread, from the same run, on a loaded machine): gmb and handover
+a few s; step about 1.5 min; loop about 5 min; linearity about 1.5 min a corner or sample;
+offset about 15 s a sample; lincheck and seqcheck about 4 min; iq, ipd, func and each wake code
+about 15 min. `.ci/run` took 33 min on 8 cores, with other simulations running at low priority
+beside it.
 
 ## Set-up
 

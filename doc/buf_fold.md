@@ -18,8 +18,11 @@ F2, which are the drains of the NMOS sinks and the sources of the NMOS cascodes.
 
 ## Sinks and cascodes
 
-The sinks carry more than the largest current that an input device delivers, so neither cascode
-branch starves over the input range. They are large and in moderate inversion because their
+The two sinks together carry more than pair 1's tail plus the whole pair-2 feed. With less,
+the buffer has a second stable state: F1 and F2 near VDD, pair 1 without drain voltage, the
+switch holding the tail and the surplus of the feed leaving through pair 2's forward-biased
+source-well junctions, with VOUT near VDD. The step bench at slow found it from its operating
+point with sinks of 0.8 uA each, and its step_start row keeps the case. They are large and in moderate inversion because their
 mismatch refers to the input as offset in pair 2's range.
 
 The cascode gate line VCN is a low-voltage cascode bias (Prodanov and Green, "Design Techniques

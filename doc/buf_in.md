@@ -6,7 +6,7 @@ ISCAS 2006, Section II), built from two sg13_lv PMOS pairs. Near ground a gate-d
 works with each well tied to its source. Above mid-range a current switch hands that pair's
 tail to a second pair driven at its wells. A replica holds the second pair's well-to-source
 voltage at a fixed reverse value, so its sources follow the input and no well is forward
-biased. The drains of both pairs sum on the folding nodes F1 and F2 of the summing stage.
+biased wherever the pair carries the signal. The drains of both pairs sum on the folding nodes F1 and F2 of the summing stage.
 
 ## Ports
 
@@ -63,16 +63,24 @@ pair-2 devices sit on the same G2 and source, their sources settle that far belo
 
 ## Power-down
 
-A local EN inverter drives a minimum NMOS on every node that the tail and the feed leave without
-a current: pair 1's sources, the folding nodes, pair 2's sources, G2, the replica's well and
-the level shifter. These go to VSS, with the inputs near VSS too, so no junction is forward
-biased. A PMOS holds p2d at VDD, because otherwise pair 2's mirror copies the NMOS mirror's
-leakage into pair 2.
+A local EN inverter drives a minimum NMOS on pair 2's sources, G2, the replica's well and the
+level shifter's node. These go to VSS, with the inputs near VSS too, so no junction of pair 2
+is forward biased. A PMOS holds p2d at VDD, because otherwise pair 2's mirror copies the NMOS
+mirror's leakage into pair 2, and a PMOS switch on enb stacks the feed's mirror: with S2 held at
+VSS, the short MP1 alone would leak tens of nA at fast. Pair 1's sources and the folding nodes
+are left to leakage. Pulling them down put the supply across pair 1's tail and the fold's
+cascodes and more than doubled the power-down current at fast.
 
 ## Verification
 
 The handover bench sweeps the input over 0.05 V to VDD - 0.05 V and prints pair 2's least
-reverse well-to-source voltage (project row, at least 0 mV) and pair 1's least tail voltage. The
+reverse well-to-source voltage where pair 2 carries current (project row, at least 0 mV) and
+pair 1's least tail voltage. It also prints the least well-to-source voltage over the whole
+range (vbs_all_min_mv), the junction current of a lone pair-2 device at that bias (ijunc_pa)
+and the voltage in power-down (vbs_pd_mv). Below the hand-over the keep-alive share cannot
+follow the input down, because G2 has no room under S2, so the wells are forward biased there
+by up to about 0.17 V (3.4 pA at typ). The step_ho and wake benches find the code where the
+hand-over starts at each corner and step and wake there. The
 loop bench holds the unity-gain frequency flat across the hand-over. A planted fault swaps the
 level shifter's two devices, so that the wells come out forward biased, and the handover row
 must fail.
