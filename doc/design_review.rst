@@ -27,30 +27,30 @@ is from the schematic.
      - OFF (not EN, or CLAMP) from the bias block pulls O1 to VDD. The sink's gate is grounded
        in power-down (it follows EN since FR5).
      - ipd, entered from ON at code 255; wake, VOUT during BIAS
-     - Built. Open: ipd at fast, which is on the pending list.
+     - Met. ipd 61.1 nA at fast (the CI run on the README's date).
    * - DR2. The kit's bulk-drive factor is about 0.12, not 1/3. A small pair 2 puts the offset
        sigma at code 192 above 6 mV, and gm1 = gmb2 needs about 8 times pair 1's device current.
      - high
      - Pair 2's current set from the measured gmb/gm, with the replica's share counted apart.
        Pair 2, the sinks and the mirror loads sized for the offset budget, and Cc from gm1.
      - gmb (one device); offset (30 samples at typical)
-     - gmb/gm at 0.1 uA and 0.1 V reverse well bias: 0.179 typ, 0.171 slow, 0.193 fast (gmb
-       bench). Open: offset.
+     - Met. gmb/gm at 0.1 uA and 0.1 V reverse well bias: 0.179 typ, 0.171 slow, 0.193 fast
+       (gmb bench); offset sigma 3.70 mV over 30 samples (the CI run).
    * - DR3. Plain Miller compensation lets the UGF fall by about a quarter within 50 mV of a
        rail at fast, because the output device leaves saturation there.
      - high
      - Indirect compensation: Cc from VOUT to CC, the source of the output-side NMOS cascode
        (F1).
      - loop at 0.05 V and VDD - 0.05 V, every corner
-     - Built. Open: ugf_flat at slow and fast (loop), on the pending list.
+     - Met. ugf_flat 6.6, 18.3 and 11.1 % and pm at least 77.4 degrees (typ, slow, fast; the CI
+       run).
    * - DR4. The loop grid could step over the hand-over, and the overlap of the two pairs at
        slow was thin.
      - medium
      - Loop levels 10 mV apart with 0.5 V on the grid (post/loop.py refuses any other); a 5 mV
        handover sweep; VSW referred to VDD; G2 free to reach VSS.
      - handover (vbs_rev_min_mv at least 0 mV, project row; vsd_tail1_min_mv); loop
-     - Built. handover at typ: vbs_rev_min_mv 68.0, vsd_tail1_min_mv 139.5 (signoff sim). Open:
-       handover at slow and fast, loop at every corner.
+     - Met. handover_vbs 79.6, 47.6 and 122.7 mV (typ, slow, fast; the CI run).
    * - DR5. The wake-up overshoot was neither designed nor measured. The last 0.45 V of a wake
        to code 255 is a linear approach that overshoots by several LSB at 55 degrees of phase
        margin.
@@ -58,13 +58,15 @@ is from the schematic.
      - Output-stage gm for a non-dominant pole at least 3.2 times the UGF. The wake bench prints
        overshoot_lsb (stretch project row).
      - wake at codes 255, 8 and 176
-     - Open: wake. The stretch row was not met at the first cut (FR5).
+     - Open. The overshoot at the code where the hand-over starts is 1.29, 3.43 and 0.30 LSB
+       (typ, slow, fast; stretch row, the CI run), from the slow tail noted under FR2.
    * - DR6. READY was a blind count, so a READY before VOUT was valid passed.
      - high
      - READY defined as wake-up complete; N_SETTLE set from the slowest full-scale rise with
        margin; the error at READY printed.
      - wake (ready_err_lsb at most 0.5 LSB, project row, every corner)
-     - Open: wake at typ, slow and fast.
+     - Met. ready_err_lsb 0.177, 0.084 and 0.019 (typ, slow, fast; the CI run), with READY
+       after 20 settle cycles.
    * - DR7. The model comparison was circular, so inl_err_lsb could never fail.
      - high
      - The model bench runs the whole analog top on transistors, apart from the block runs that
@@ -76,27 +78,30 @@ is from the schematic.
      - high
      - Budget at code 255 with the load and a 1:4 replica.
      - iq at codes 8, 128 and 255, from a transient
-     - Open: iq. The keep-alive current of FR2 adds to the buffer's current.
+     - Met. iq 7.90 uA at typ (the CI run), after the fold's sinks rose to 1.2 uA.
    * - DR9. The buffer's INL budget did not add up, because the endpoint fit turns a mid-range
        step into about half of it.
      - high
      - Pair-to-pair step at most 0.5 LSB, loop gain at least 72 dB at codes 8 and 255, CMRR at
        most 0.1 LSB.
      - linearity at every corner; loop (a0_db_code8, a0_db_code255)
-     - Open: linearity. The loop gain at code 8 was short of the plan at the first cut (FR7).
+     - Met. INL 0.147, 0.123 and 0.532 LSB (typ, slow, fast; the CI run). The loop gain at code
+       8 stays short of the plan (FR7).
    * - DR10. The speed budget's lines were wrong (slew in pair 1's range, the string's
        resistance at slow, the loop slowest when hot).
      - medium
      - Lines restated; small-signal settling judged at fast, the tree at slow.
      - step at every corner
-     - Open: step. The 6 us stretch needs more slew (FR6).
+     - Met. settle 6.10, 6.27 and 3.33 us (the CI run); the 6 us stretch is missed at typ and
+       slow (FR6).
    * - DR11. CI could not fit 30 minutes with 248 cold operating points a sample.
      - medium
      - Linearity as two DC sweeps composed (string and tree, then the buffer), held to the
        connected top by lincheck; transients capped; the clock stops after the wake-up; CPU
        time per bench in the README.
      - CI wall time
-     - Open: the next whole run, with seqcheck added.
+     - Open. The whole run took 37 min on 8 cores with other simulations beside it; the
+       macro transients (iq, ipd, func and the wake codes, about 15 min each) set the length.
    * - S1. No defined state when the supply rises with PD low. A PMIC that holds PD low during
        the ramp can start the flops in ON, with EN high, CLAMP low and READY high while the bias
        and the string still settle.

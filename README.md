@@ -79,23 +79,23 @@ samples at typ.
 | func (LSB) | <= 1 | 0.142 | 0.273 | 0.567 | func | met |
 | model_inl, seq_*, flow_* | | | | | | not built, pending |
 | handover_vbs (mV, project) | >= 0 | 79.6 | 47.6 | 122.7 | handover | met |
-| wake_ready_err (LSB, project) | <= 0.5 | 0.185 | 0.006 | 0.019 | wake | met |
+| wake_ready_err (LSB, project) | <= 0.5 | 0.177 | 0.084 | 0.019 | wake | met |
 | step_ho_settle (us, project) | <= 15 | 3.62 | 3.69 | 3.94 | step_ho | met |
 | step_start (mV, project) | 490 to 510 | 498.6 | 498.7 | 498.3 | step | met |
 | lincheck_top (LSB, project) | <= 0.05 | 0.026 | 0.263 | 0.021 | lincheck | missed at slow, pending |
-| seq_* (project, gate netlist) | | | | | seqcheck | typ and fast met; slow pending |
+| seq_ready (us, project, gate netlist) | 27 to 28 | 27.50 | 27.50 | 27.50 | seqcheck | met (seq_enable, seq_clamp, seq_off met too) |
 
-Wake overshoot (stretch, project): 1.28, 3.35 and 0.30 LSB (typ, slow, fast), at the code where
+Wake overshoot (stretch, project): 1.29, 3.43 and 0.30 LSB (typ, slow, fast), at the code where
 the hand-over starts. Below the hand-over pair 2's wells are forward biased by up to 152, 196 and
 109 mV (typ, slow, fast), a junction current of 2.4 pA, 0.02 pA and 235 pA for a lone pair-2
 device at that bias (handover bench). The buffer's and bias's operating points at typical are
 in doc/buffer_op.md (`make opt`).
 
-CPU time per run (one ngspice thread, from the same run, on a loaded machine): gmb and handover
+CPU time per run (one ngspice thread, wall time of an earlier whole run on a loaded machine): gmb and handover
 a few s; step about 1.5 min; loop about 5 min; linearity about 1.5 min a corner or sample;
 offset about 15 s a sample; lincheck and seqcheck about 4 min; iq, ipd, func and each wake code
-about 15 min. `.ci/run` took 33 min on 8 cores, with other simulations running at low priority
-beside it.
+about 15 min. `.ci/run` took 37 min on 8 cores, with other simulations running at low priority
+beside it, against the 30 min that CI aims at; the four macro transients set the length.
 
 ## Set-up
 

@@ -77,32 +77,27 @@ the s1 well (305 um2, pair 1's common source), the replica's well WR (109 um2, f
 
 ## Results
 
-From `signoff run signoff/buf_in.toml` and `signoff run signoff/buf_out.toml` (extracted,
-parasitics "c", three corners each).
+From `.ci/run` on a clean clone on 2026-12-25 (`signoff run signoff/buf_in.toml` and
+`signoff run signoff/buf_out.toml`, extracted, parasitics "c", three corners each).
 
-| cell | size | area | DRC | LVS | row | typ | slow | fast |
-|---|---|---|---|---|---|---|---|---|
-| buf_in | 183.1 x 11.9 um | 2177 um2 | 0 errors | match | inwell_vbs >= 0 mV | 75.2 | 43.6 | 119.9 |
-| buf_out | 84.5 x 43.7 um | 3688 um2 | 0 errors | match | outswing_cc 1.3 to 1.7 pF | 1.51 | 1.66 | 1.36 |
+| cell | area | DRC | LVS | row | typ | slow | fast |
+|---|---|---|---|---|---|---|---|
+| buf_in | 2799 um2 | 0 errors | match | inwell_vbs >= 0 mV | 79.6 | 47.6 | 122.7 |
+| buf_out | 3688 um2 | 0 errors | match | outswing_cc 1.3 to 1.7 pF | 1.51 | 1.66 | 1.36 |
 
-`make layout` reports no LU.b or wide-metal violation on either cell. With both cells
-extracted in signoff/nutrad.toml, three benches were run at typ alone (`signoff sim`), each
-also with `--schematic` on the same sources; bias, buf_fold and rdac are schematics in both.
-
-| bench, figure (typ) | both cells extracted | schematic |
-|---|---|---|
-| handover, vbs_rev_min_mv | 75.2 | 68.0 |
-| step, settle_us | 6.01 | 5.89 |
-| loop, ugf_dev_pct | 17.8 | 18.7 |
-| loop, pm_deg | 68.7 | 69.0 |
-
-No other bench or corner has been run on the extracted cells.
+`make layout` reports no LU.b or wide-metal violation on either cell. Every row of
+signoff/nutrad.toml simulates both cells extracted (the README's table, same run). Before the
+input stage's repairs, three benches were run at typ with both cells extracted and again with
+`--schematic` on the same sources: handover vbs_rev_min_mv 75.2 against 68.0 mV, step
+settle_us 6.01 against 5.89 us, loop ugf_dev_pct 17.8 against 18.7 % and pm_deg 68.7 against
+69.0 degrees.
 
 ## Open
 
-- The rows are long and flat (buf_in 15 : 1). A second row of devices would halve buf_in's
-  width, but with tracks over each row and links between them it came out larger in a first
-  estimate (about 2750 um2), so the single row stays.
+- The rows are long and flat. A second row of devices would halve buf_in's width, but with
+  tracks over each row and links between them it came out larger in a first estimate, so the
+  single row stays. buf_in grew from 2177 to 2799 um2 when the feed's NMOS mirrors went back to
+  L = 10 um and ties were added between them.
 - In buf_out the sink sets the width (six 4 um fingers of L = 10 um in line) and the cmim
   covers only a third of it.
 - Only the two input wells carry a junction estimate (see above).
