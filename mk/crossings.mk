@@ -35,8 +35,10 @@ CROSSINGS_SINGLE = $(filter-out %/linearity.rc,$(CROSSINGS_ALL))
 # Each run keeps signoff's exit status, its printed output and the commit of its sources beside
 # its folder. A run that fails still leaves its .rc, so the table lists it and make goes on.
 # The commit is the last one that changed a file the figures come from, so that committing the
-# table itself does not split one set of runs across two commits.
-CROSSINGS_SOURCES = spice benches signoff post rtl mk/seq.tcl mk/crossings.toml ':!post/crossings.py'
+# table itself, the pending list or a bench that is not run here does not split one set of runs
+# across commits.
+CROSSINGS_SOURCES = spice benches signoff post rtl layout mk/seq.tcl mk/crossings.toml ':!post/crossings.py' \
+  ':!signoff/pending' ':!benches/seqcheck.sp' ':!benches/wake.sp'
 
 define CROSSING_RUN
 $(CROSSINGS_OUT)/$(1)/$(2).rc: | build/seq/seq.sp build/layout/buf_in.gds build/layout/buf_out.gds
