@@ -176,9 +176,9 @@ is from the schematic.
      - medium
      - None yet. The output sink needs more headroom.
      - linearity at the fast, hot, 1.08 V crossing (make crossings, doc/crossings.md)
-     - Open. The INL at fast is met (the CI run), and the crossing's figures are in
-       doc/crossings.md. The output sink at 31 mV is in triode by construction, so the loop gain at
-       code 8 stays low.
+     - Open. INL 0.54 LSB at ff, 1.08 V, 85 C and 0.53 LSB at fast (make crossings), met. The
+       loop gain at code 8 is 33 to 38 dB at typ and slow and 23 dB at fast (the loop bench's
+       a0_db_code8), because the output sink at 31 mV is in triode by construction.
    * - FR8. ``make test`` ran pytest only, and the test command was a separate script.
      - low
      - ``make test`` runs pytest, then ``signoff run`` on every configuration in signoff/, then

@@ -22,18 +22,18 @@ Run on 2026-12-25 from commit 4f0e2be040f5.
 
 | crossing | bench | figures | rows against limits |
 |---|---|---|---|
-| slow_cold | ipd | - | ipd (<= 100): not measured |
+| slow_cold | ipd | ion = 7.6627e-06, ioff = 2.8955e-09, idig = -4.6461e-09, vout_on = 0.99729, ipd_na = 2.8955, ion_ua = 7.6627, idvdd_na = 4.6461 | ipd 2.896 nA (<= 100): met on the schematic |
 | slow_cold | loop | a0_db_code8 = 37.71, a0_db_code255 = 54.591, ugf_dev_pct = 18.262, ugf_dev_at_v = 1.03, pm_deg = 78.269, pm_at_v = 0.05, ugf_khz = 366.82, ugf_min_khz = 299.83, ugf_max_khz = 382.1, a0_min_db = 42.604, a0_at_v = 1.03 | ugf_flat 18.26 % (<= 20): met on the schematic; pm 78.27 deg (>= 55): met on the schematic; ugf_flat_stretch 18.26 % (<= 10, stretch): missed on the schematic |
 | slow_cold | step | settle_us = 6.2667, step_mv = 498.73, final_mv = 750.56 | settle 6.267 us (<= 15): met on the schematic; settle_stretch 6.267 us (<= 6, stretch): missed on the schematic; step_start 498.7 mV (490 to 510, project): met on the schematic |
 | slow_cold | rdac | tap_err_lsb = 0.043955, gain_err_lsb = 0.029852, tap_inl_lsb = 0.023025, rpath_mid_kohm = 1214.6, iref_ua = 0.72261, tree_settle_us = 1.5298, ipd_vdd_a = -6.1662e-11, ipd_vref_a = -1.8052e-12, ipd_na = 0.063468 | no row |
 | slow_cold | handover | vbs_rev_min_mv = 47.585, vsd_tail1_min_mv = 123.06, vos_span_mv = 1.5365, vin_pair2_v = 0.50917, vbs_all_min_mv = -195.59, ijunc_pa = 0.016691, vbs_pd_mv = -6.5824e-05 | handover_vbs 47.59 mV (>= 0, project): met on the schematic |
-| fast_low | ipd | - | ipd (<= 100): not measured |
+| fast_low | ipd | ion = 8.352e-06, ioff = 5.9046e-08, idig = -2.9149e-07, vout_on = 0.99692, ipd_na = 59.046, ion_ua = 8.352, idvdd_na = 291.49 | ipd 59.05 nA (<= 100): met on the schematic |
 | fast_low | loop | a0_db_code8 = 23.192, a0_db_code255 = 48.491, ugf_dev_pct = 7.8564, ugf_dev_at_v = 0.81, pm_deg = 79.332, pm_at_v = 0.05, ugf_khz = 363.59, ugf_min_khz = 359.24, ugf_max_khz = 392.16, a0_min_db = 29.655, a0_at_v = 0.05 | ugf_flat 7.856 % (<= 20): met on the schematic; pm 79.33 deg (>= 55): met on the schematic; ugf_flat_stretch 7.856 % (<= 10, stretch): met on the schematic |
 | fast_low | step | settle_us = 4.9809, step_mv = 496.86, final_mv = 751.37 | settle 4.981 us (<= 15): met on the schematic; settle_stretch 4.981 us (<= 6, stretch): met on the schematic; step_start 496.9 mV (490 to 510, project): met on the schematic |
 | fast_low | rdac | tap_err_lsb = 0.092162, gain_err_lsb = 0.065053, tap_inl_lsb = 0.067443, rpath_mid_kohm = 263.39, iref_ua = 1.5211, tree_settle_us = 0.7098, ipd_vdd_a = -3.1817e-09, ipd_vref_a = -1.3822e-09, ipd_na = 4.5639 | no row |
 | fast_low | handover | vbs_rev_min_mv = 115.04, vsd_tail1_min_mv = 152.52, vos_span_mv = 6.3162, vin_pair2_v = 0.65852, vbs_all_min_mv = -98.672, ijunc_pa = 192.24, vbs_pd_mv = -0.12689 | handover_vbs 115 mV (>= 0, project): met on the schematic |
 | fast_low | linearity | inl_lsb = 0.54209, inl_code = 32, dnl_lsb = 0.082425, dnl_code = 128, gain_err_pct = -0.80373, offset_mv = 8.8569, tap_inl_lsb = 0.057147 | inl 0.5421 LSB (<= 1): met on the schematic |
-| fast_cold | ipd | - | ipd (<= 100): not measured |
+| fast_cold | ipd | ion = 8.1933e-06, ioff = 4.0514e-09, idig = -3.5952e-08, vout_on = 0.99672, ipd_na = 4.0514, ion_ua = 8.1933, idvdd_na = 35.952 | ipd 4.051 nA (<= 100): met on the schematic |
 | fast_cold | loop | a0_db_code8 = 36.315, a0_db_code255 = 67.475, ugf_dev_pct = 13.238, ugf_dev_at_v = 1.27, pm_deg = 76.286, pm_at_v = 0.05, ugf_khz = 519.09, ugf_min_khz = 450.37, ugf_max_khz = 528.07, a0_min_db = 43.262, a0_at_v = 0.05 | ugf_flat 13.24 % (<= 20): met on the schematic; pm 76.29 deg (>= 55): met on the schematic; ugf_flat_stretch 13.24 % (<= 10, stretch): missed on the schematic |
 | fast_cold | step | settle_us = 3.0752, step_mv = 499.35, final_mv = 751.21 | settle 3.075 us (<= 15): met on the schematic; settle_stretch 3.075 us (<= 6, stretch): met on the schematic; step_start 499.4 mV (490 to 510, project): met on the schematic |
 | fast_cold | rdac | tap_err_lsb = 0.047858, gain_err_lsb = 0.045173, tap_inl_lsb = 0.015382, rpath_mid_kohm = 261.65, iref_ua = 1.1924, tree_settle_us = 0.8498, ipd_vdd_a = -3.3093e-10, ipd_vref_a = 9.1525e-12, ipd_na = 0.32177 | no row |
@@ -48,12 +48,12 @@ Run on 2026-12-25 from commit 4f0e2be040f5.
 | typ_rc_wcs | step | settle_us = 6.9281, step_mv = 498.48, final_mv = 750.93 | settle 6.928 us (<= 15): met on the schematic; settle_stretch 6.928 us (<= 6, stretch): missed on the schematic; step_start 498.5 mV (490 to 510, project): met on the schematic |
 | typ_rc_wcs | rdac | tap_err_lsb = 0.048743, gain_err_lsb = 0.035216, tap_inl_lsb = 0.022438, rpath_mid_kohm = 420.23, iref_ua = 0.8046, tree_settle_us = 1.2898, ipd_vdd_a = -1.6406e-10, ipd_vref_a = 8.0329e-13, ipd_na = 0.16326 | no row |
 | typ_rc_wcs | handover | vbs_rev_min_mv = 79.432, vsd_tail1_min_mv = 139.56, vos_span_mv = 3.1724, vin_pair2_v = 0.69455, vbs_all_min_mv = -189.88, ijunc_pa = 5.1481, vbs_pd_mv = -0.0030058 | handover_vbs 79.43 mV (>= 0, project): met on the schematic |
-| typ_rc_bcs | ipd | - | ipd (<= 100): not measured |
+| typ_rc_bcs | ipd | ion = 8.1565e-06, ioff = 4.0947e-09, idig = -1.435e-08, vout_on = 0.99679, ipd_na = 4.0947, ion_ua = 8.1565, idvdd_na = 14.35 | ipd 4.095 nA (<= 100): met on the schematic |
 | typ_rc_bcs | loop | a0_db_code8 = 33.994, a0_db_code255 = 65.412, ugf_dev_pct = 6.6712, ugf_dev_at_v = 1.15, pm_deg = 76.754, pm_at_v = 0.05, ugf_khz = 413.25, ugf_min_khz = 385.68, ugf_max_khz = 429.89, a0_min_db = 40.28, a0_at_v = 0.05 | ugf_flat 6.671 % (<= 20): met on the schematic; pm 76.75 deg (>= 55): met on the schematic; ugf_flat_stretch 6.671 % (<= 10, stretch): met on the schematic |
 | typ_rc_bcs | step | settle_us = 5.4231, step_mv = 498.64, final_mv = 750.96 | settle 5.423 us (<= 15): met on the schematic; settle_stretch 5.423 us (<= 6, stretch): met on the schematic; step_start 498.6 mV (490 to 510, project): met on the schematic |
 | typ_rc_bcs | rdac | tap_err_lsb = 0.057265, gain_err_lsb = 0.057076, tap_inl_lsb = 0.013722, rpath_mid_kohm = 297.71, iref_ua = 1.3256, tree_settle_us = 0.8298, ipd_vdd_a = -1.6403e-10, ipd_vref_a = 8.0329e-13, ipd_na = 0.16322 | no row |
 | typ_rc_bcs | handover | vbs_rev_min_mv = 79.743, vsd_tail1_min_mv = 139.56, vos_span_mv = 2.3203, vin_pair2_v = 0.69465, vbs_all_min_mv = -123.58, ijunc_pa = 1.3408, vbs_pd_mv = -0.0030058 | handover_vbs 79.74 mV (>= 0, project): met on the schematic |
-| fast_res_wcs | ipd | - | ipd (<= 100): not measured |
+| fast_res_wcs | ipd | ion = 7.7599e-06, ioff = 6.1096e-08, idig = -3.7495e-07, vout_on = 0.99732, ipd_na = 61.096, ion_ua = 7.7599, idvdd_na = 374.95 | ipd 61.1 nA (<= 100): met on the schematic |
 | fast_res_wcs | loop | a0_db_code8 = 22.231, a0_db_code255 = 63.478, ugf_dev_pct = 11.599, ugf_dev_at_v = 1.11, pm_deg = 79.214, pm_at_v = 0.05, ugf_khz = 383.64, ugf_min_khz = 369.24, ugf_max_khz = 428.14, a0_min_db = 28.345, a0_at_v = 0.05 | ugf_flat 11.6 % (<= 20): met on the schematic; pm 79.21 deg (>= 55): met on the schematic; ugf_flat_stretch 11.6 % (<= 10, stretch): missed on the schematic |
 | fast_res_wcs | step | settle_us = 3.2258, step_mv = 497.67, final_mv = 752.59 | settle 3.226 us (<= 15): met on the schematic; settle_stretch 3.226 us (<= 6, stretch): met on the schematic; step_start 497.7 mV (490 to 510, project): met on the schematic |
 | fast_res_wcs | rdac | tap_err_lsb = 0.061838, gain_err_lsb = 0.04147, tap_inl_lsb = 0.064335, rpath_mid_kohm = 326.56, iref_ua = 0.92414, tree_settle_us = 1.0898, ipd_vdd_a = -3.8656e-09, ipd_vref_a = 1.0133e-10, ipd_na = 3.7643 | no row |
@@ -67,17 +67,12 @@ Run on 2026-12-25 from commit 4f0e2be040f5.
 
 ## Failed or not run
 
-- slow_cold, ipd: signoff exited 1, ipd not measured, no figure printed. signoff printed: ipd slow: ngspice had not finished after 30 minutes (patience = 3 triples every time-out); see build/crossings/slow_cold/ipd/spec/ipd/slow/run.log
 - slow_cold, loop: ugf_flat_stretch missed on the schematic (stretch, gates nothing).
 - slow_cold, step: settle_stretch missed on the schematic (stretch, gates nothing).
-- fast_low, ipd: signoff exited 1, ipd not measured, no figure printed. signoff printed: ipd fast vdd=1.08: ngspice had not finished after 30 minutes (patience = 3 triples every time-out); see build/crossings/fast_low/ipd/spec/ipd/fast_vdd_1.08/run.log
-- fast_cold, ipd: signoff exited 1, ipd not measured, no figure printed. signoff printed: ipd fast temp=-20.0: ngspice had not finished after 30 minutes (patience = 3 triples every time-out); see build/crossings/fast_cold/ipd/spec/ipd/fast_temp_-20.0/run.log
 - fast_cold, loop: ugf_flat_stretch missed on the schematic (stretch, gates nothing).
 - slow_hot, ipd: signoff exited 1, ipd not measured, no figure printed. signoff printed: ipd slow temp=85.0 vdd=1.32: ngspice: doAnalyses: TRAN:  Timestep too small; time = 2.75054e-05, timestep = 1.25e-19: trouble with node "vref", tran simulation(s) aborted and 1 more; see build/crossings/slow_hot/ipd/spec/ipd/slow_temp_85.0_vdd_1.32/run.log
 - slow_hot, loop: ugf_flat_stretch missed on the schematic (stretch, gates nothing).
 - typ_rc_wcs, step: settle_stretch missed on the schematic (stretch, gates nothing).
-- typ_rc_bcs, ipd: signoff exited 1, ipd not measured, no figure printed. signoff printed: ipd typ_rc_bcs: ngspice had not finished after 30 minutes (patience = 3 triples every time-out); see build/crossings/typ_rc_bcs/ipd/spec/ipd/typ_rc_bcs/run.log
-- fast_res_wcs, ipd: signoff exited 1, ipd not measured, no figure printed. signoff printed: ipd fast_res_wcs: ngspice had not finished after 30 minutes (patience = 3 triples every time-out); see build/crossings/fast_res_wcs/ipd/spec/ipd/fast_res_wcs/run.log
 - fast_res_wcs, loop: ugf_flat_stretch missed on the schematic (stretch, gates nothing).
 - slow_res_bcs, loop: ugf_flat_stretch missed on the schematic (stretch, gates nothing).
 

@@ -137,22 +137,16 @@ Each: symptom, cause, fix. Runs on the schematic, `signoff sim` at one corner.
   node ibias").
 
 ## Crossings
-The shortest benches at the crossings (`make crossings`, doc/crossings.md), on the schematic,
-first run on the input stage before its repairs (feed, power-down stacks, pair-2 share).
-- **rdac bench hangs at ss, 1.08 V, -20 C with wcs resistors.** Symptom: the operating point
-  at code 128 fails (gmin and source stepping), and the transient operating point had not
-  finished when signoff stopped it at 30 min. With bcs resistors at the same transistor corner
-  it ran through. Cause, in part: at mid-scale the tree's gates are barely on at ss and -20 C,
-  and its inner nodes have no other DC path. Fix, not yet in the deck: the same deck with
-  `.option rshunt=1e12` (1 pS on every node, as in the ipd bench) ran through in plain ngspice,
-  with rpath_mid_kohm = 1215 and tree_settle_us = 1.53.
-- **ipd about 2x the limit at ff, 85 C.** Symptom: 206 nA at 1.08 V with bcs resistors and
-  219 nA at 1.32 V with wcs resistors, against 39.7 nA at ss, 1.32 V, 85 C and 27.5 nA in the
-  earlier DC operating point at fast. Cause not found yet; the sequencer's own DVDD current
-  (254 and 329 nA) is not in the figure. Open.
-- **ipd transient stops at fast, -20 C and at typical with bcs passives.** 'Timestep too small'
-  at node vref (17.5 us) and at node ibias (15.5 us), during the wake-up before the window.
-  Open.
+The shortest benches at the crossings (`make crossings`, doc/crossings.md), on the schematic.
+- **First run, before the input stage's repairs.** ugf_flat missed at six of eight crossings
+  (up to 30.6 %), ipd read 206 and 219 nA at ff and 85 C, and the rdac bench did not finish at
+  ss, 1.08 V, -20 C (its operating point at code 128 failed). Fix: the repairs noted under
+  Buffer and Power-down, and 1 pS on every node of the rdac deck. On the repaired circuit every
+  crossing meets ugf_flat (6.7 to 18.3 %) and ipd (2.9 to 61.1 nA), and the rdac bench runs at
+  slow and cold.
+- **ipd transient stops at ss, 1.32 V, 85 C.** Symptom: 'timestep too small' at node vref at
+  27.5 us, during the wake-up before the window, so no figure. Open. Five ipd runs of the same
+  pass ran past signoff's 30 min limit while CI shared the machine; run again alone, they met.
 
 ## Layout
 - **LVS refused the schematic.** Symptom: signoff's lvs on buf_in: "the schematic holds ideal
