@@ -52,10 +52,13 @@ configuration (`signoff/buf_in.toml`, `signoff/buf_out.toml`) with a row of its 
 buf_fold and the sequencer are schematics. The extraction gives no n-well junction, so the
 junction of the drawn input wells (42 and 62 fF) stands in the parent `spice/buffer.sp`.
 
-| cell | area | DRC | LVS |
-|---|---|---|---|
-| buf_in | 2799 um2 | 0 errors | match |
-| buf_out | 3688 um2 | 0 errors | match |
+| cell | area | DRC | LVS | input n-wells |
+|---|---|---|---|---|
+| buf_in | 2799 um2 | 0 errors | match | INP 154 um2: 30.7 fF of extracted wiring plus 42 fF of junction (estimate); INN 214 um2: 39.2 fF plus 62 fF |
+| buf_out | 3688 um2 | 0 errors | match | |
+
+Areas from the CI run below; the well figures from the drawn wells of the same layout scripts
+(`make layout` prints them) and one extraction by signoff (doc/layout.md).
 
 ## Results
 
