@@ -31,7 +31,7 @@ test: seq layout
 
 # OPERATING POINTS
 opt: layout
-	$(SIGNOFF) sim signoff/nutrad.toml opt --corner typ
+	$(SIGNOFF) sim signoff/nutrad.toml opt --corner typ --schematic
 	$(PYTHON) post/op_table.py build/signoff/nutrad.sim.opt/spec/opt/typ > doc/buffer_op.md.tmp
 	mv -f doc/buffer_op.md.tmp doc/buffer_op.md
 
