@@ -16,6 +16,9 @@ vps  ps 0 0.3
 vpw  pw 0 0.3
 xprobe ps ps ps pw sg13_lv_pmos w=50u l=2u ng=5
 .control
+* Where Newton, gmin and source stepping fail, ngspice's transient op takes over; its default
+* 10 us leaves pair 2's nA nodes unsettled, so it runs 500 us in 1 us steps (as in the loop bench)
+optran 1 1 1 1u 500u 0
 op
 let vtop = v(vdd) - 0.05
 set vtops = "$&vtop"

@@ -18,6 +18,12 @@ set wr_vecnames
 set appendwrite
 option numdgt=7
 save vout inn vdd vrefn
+* Every level's operating point. gmin stepping failed in both its forms at most levels before
+* source stepping converged (about 2 min a corner), so it is skipped. At slow, source stepping
+* fails at about half the levels and ngspice's transient op takes over: its default 10 us left
+* pair 2's nA nodes unsettled (the UGF at a level moved by up to 3 % with the path taken), so it
+* runs 500 us in 1 us steps (paths then agree within 0.3 kHz).
+optran 1 0 1 1u 500u 0
 op
 let vr = v(vrefn)
 set vrefs = "$&vr"

@@ -26,6 +26,10 @@ xdut vdd 0 vref ibias en clamp d0 d1 d2 d3 d4 d5 d6 d7 vout nutrad_analog
 cl vout 0 5p
 rl vout 0 1meg
 .control
+* Direct Newton fails here from the kit's initial guess, then gmin stepping fails in both its
+* forms before source stepping converges (about 38 s a sample at typ); straight to source
+* stepping, the same figure in about 6 s.
+option gminsteps=0
 op
 let vos = 1000*(v(vout) - v(xdut.vtap))
 let verr = 1000*(v(vout) - 192/256*v(vrefs))

@@ -29,6 +29,9 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 save vout dstep
+* the operating point: gmin stepping fails in both its forms here before source stepping
+* converges; straight to source stepping
+option gminsteps=0
 tran 20n 40u 0 100n
 wrdata step.dat v(vout) v(dstep)
 .endc

@@ -166,19 +166,22 @@ is from the schematic.
    * - FR6. The slew rate is 0.13 to 0.15 V/us (0.2 uA into 1.5 pF). The step misses the 6 us
        stretch, and READY comes soon after VOUT settles at code 255.
      - medium
-     - None yet. More slew within 9 uA is needed.
-     - step; wake (ready_err_lsb)
-     - Open. No slew change. The faster feed and the release fix shortened the 64 to 192 step
-       to 6.2 us at typ and slow (signoff sim, extracted core), and READY now has a margin at
-       every corner, because the settle count rose to 20.
+     - The Miller capacitor at 1.2 pF: slew and UGF up by a quarter with no added current; the
+       phase margin keeps over 20 deg above its row. READY after 20 settle cycles.
+     - step and loop at typ, slow and fast; wake (ready_err_lsb)
+     - Fixed. The 64 to 192 step settles in 5.41, 5.70 and 2.67 us (typ, slow, fast), so the
+       6 us stretch is met; ugf_flat 6.9, 18.6 and 11.7 %, pm 75.3 to 76.4 deg; READY comes with
+       VOUT within 0.16, 0.006 and 0.019 LSB (signoff sim, buf_in and buf_out extracted).
    * - FR7. The loop gain at low codes is short at fast, so the offset at code 8 exceeds that at
        code 64.
      - medium
-     - None yet. The output sink needs more headroom.
+     - None in the circuit. At code 8 VOUT is 31 mV, where any sink to VSS is in triode (a
+       weak-inversion sink saturates only above about 0.1 V), so the output stage's gain falls
+       there by construction; the row it moves, inl, keeps a margin of 0.46 LSB.
      - linearity at the fast, hot, 1.08 V crossing (make crossings, doc/crossings.md)
-     - Open. INL 0.54 LSB at ff, 1.08 V, 85 C and 0.53 LSB at fast (make crossings), met. The
-       loop gain at code 8 is 33 to 38 dB at typ and slow and 23 dB at fast (the loop bench's
-       a0_db_code8), because the output sink at 31 mV is in triode by construction.
+     - Checked, accepted. INL 0.54 LSB at ff, 1.08 V, 85 C and 0.53 LSB at fast (make
+       crossings), met. The loop gain at code 8 is 33 to 37 dB at typ and slow and 23 dB at
+       fast (the loop bench's a0_db_code8).
    * - FR8. ``make test`` ran pytest only, and the test command was a separate script.
      - low
      - ``make test`` runs pytest, then ``signoff run`` on every configuration in signoff/, then

@@ -54,6 +54,13 @@ Each: symptom, cause, fix. Runs on the schematic, `signoff sim` at one corner.
   G2 (about 200 um2 of pair-2 gate) is discharged only by the replica's sink. Tried: the
   keep-alive four times larger (7.5 nA): the tail stayed (0.32 LSB at READY). Open.
 
+- **Slew too low for the 6 us stretch (review case FR6).** Symptom: the 64 to 192 step took
+  6.10 and 6.27 us at typ and slow (CI run of commit b46a0d5), 0.5 V of it at 0.14 V/us.
+  Cause: pair 1's 0.2 uA tail into the 1.5 pF Miller capacitor. Fix: the Miller capacitor at
+  1.2 pF (cap_cmim 28.3 um square), with no added current: the step at 5.41, 5.70 and 2.67 us
+  (typ, slow, fast), ugf_flat 6.9, 18.6 and 11.7 %, phase margin 75.3 to 76.4 deg (signoff sim,
+  buf_in and buf_out extracted).
+
 - **Buffer latched with VOUT at VDD.** Symptom: the step bench at slow, with buf_in and buf_out
   extracted, sat at VOUT = 1.061 V at code 64 for the 5 us before the step (step_mv -312 mV),
   and came down only when the code went to 192; the same deck on the schematics found the right
@@ -78,6 +85,22 @@ Each: symptom, cause, fix. Runs on the schematic, `signoff sim` at one corner.
   clock runs the 30 periods the wake-up needs and then stops, which also cuts the edges' time
   points (a 45 us wake went from ~6 to ~5 min; the whole macro costs ~14 ms of CPU per Newton
   iteration). seqcheck keeps trtol = 1 as well.
+- **Wake stopped at the clamp's release.** Symptom: with the 1.2 pF Miller capacitor, the wake
+  at typ, code 255, stopped at 9.505 us with 'timestep too small, trouble with node ibias': the
+  clock edge at which CLAMP falls. A rerun stopped at the same point; 10 pF on the IBIAS pin
+  did not help. Steps of at most 50 ns ran through, and so did gear of order 1, at 2.2 times
+  the time. Fix: the macro transients (wake, iq, ipd, func) take steps of at most 50 ns, at
+  about the same cost, since the clock edges set the steps while the clock runs.
+- **Operating points by stepping, and an unsettled transient operating point.** Symptom: the
+  offset, step and loop benches spent most of their time in gmin stepping that failed in both
+  its forms before source stepping converged (offset 38 s a sample at typ; 114 times in one
+  loop run). At slow, source stepping too failed at 56 to 59 of the loop's 102 levels, and
+  ngspice's transient operating point (10 us by default) left pair 2's nA nodes unsettled: the
+  UGF at a level moved by up to 3 % (14.5 kHz, at 0.49 to 0.57 V) with the path taken, and
+  ugf_flat read 18.76 or 18.56 %. Fix: gmin stepping is skipped in offset, step, step_code and
+  loop (`option gminsteps=0`; offset sigma 3.70 mV again, 6 s a sample), and the transient
+  operating point runs 500 us in 1 us steps in the loop and handover benches; two paths then
+  agree within 0.25 kHz at every level (signoff sim loop at slow, each way).
 - **Linearity sweep too slow, then not converging.** Symptom: one DC sweep of the analog top
   needed gmin stepping at almost every code, ~12 s a code (the same with plain resistors in the
   string), while the string alone and the buffer alone sweep quickly; with both halves in one
