@@ -48,11 +48,29 @@ Each: symptom, cause, fix. Runs on the schematic, `signoff sim` at one corner.
   string and tree with nothing on it, as the linearity bench composes them.
 - **Slow tail after the start of the hand-over.** Symptom: wake at code 178, typ: VOUT 0.35 LSB
   low at READY and still 0.19 LSB low at 30 us (time constant about 7 us); lincheck at slow,
-  code 128: the connected top 1.04 mV low 30 us after the step and still creeping, the lone
-  buffer settled. Cause: while the loop slews, S2, G2 and the replica's well are pushed up to
-  0.85-0.92 V (0.15 V above the input); afterwards, at a few percent of the tail in the switch,
-  G2 (about 200 um2 of pair-2 gate) is discharged only by the replica's sink. Tried: the
-  keep-alive four times larger (7.5 nA): the tail stayed (0.32 LSB at READY). Open.
+  code 128: the connected top 1.0 mV low 30 us after the step and still creeping, the lone
+  buffer settled (0.260 LSB, project row lincheck_top). Cause: while the loop slews, S2, G2
+  and the replica's well are pushed up with the wells (a step of 0.25 to 0.5 V at slow lifts G2
+  from 0.03 to 0.25 V) and then come back through the replica's and level shifter's sinks
+  alone, a few nA at the start of the hand-over (time constant about 15 us at slow). The
+  falling G2 draws a displacement current out of the INP well through pair 2's gate-to-well
+  capacitance, and the tap tree, about 1.2 MOhm at slow (the rdac bench's rpath_mid_kohm),
+  turns it into a low tap: the lone buffer fed through 1.2 MOhm instead of its ideal copy read
+  the same as the connected top (0.01 LSB apart; a scratch copy of lincheck at slow). A
+  scratch bench of the buffer alone at slow (input 0.25 to 0.5 V through 1.2 MOhm, the tap's
+  drop 25 us after the step: 0.50 mV) measured each attempt:
+  1. The keep-alive four times larger (7.5 nA): 0.30 mV; in the wake at typ the tail stayed
+     (0.32 LSB at READY).
+  2. The keep-alive 12 and 16 times larger (23 and 30 nA): 0.078 and 0.037 mV, the tail gone;
+     but pair 2 then carries 12 to 16 % of the tail at the bottom of the range with its wells
+     forward-biased, and the handover row read -238 and -243 mV at slow (schematic). Rejected.
+  3. The replica and level-shifter branch four times stronger (MN2, MR, MN3, MB, MA and MP2 x 4,
+     MP1 to 27.8 um): 0.015 mV, the tail gone, drawn and passing DRC and LVS; but that branch
+     then takes a fixed 0.6 uA from S2, where the feed MP1 runs out of headroom at the top of
+     the range, and ugf_flat read 32.1, 43.7 and 23.7 % (typ, slow, fast, extracted); MP1 at
+     34 and 40 um still left 30 to 36 % at slow (schematic). Rejected.
+  Open: lincheck_top at slow stays pending with its figure, and the wake overshoot (stretch)
+  at the hand-over code with it.
 
 - **Slew too low for the 6 us stretch (review case FR6).** Symptom: the 64 to 192 step took
   6.10 and 6.27 us at typ and slow (CI run of commit b46a0d5), 0.5 V of it at 0.14 V/us.
