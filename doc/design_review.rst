@@ -146,7 +146,10 @@ is from the schematic.
        up to 169 mV at typ (ijunc_pa 3.4 pA, a lone pair-2 device at that bias), stated in the
        datasheet; where pair 2 carries the signal the handover row holds. Each S1, F1 and F2
        pull-down was dropped again, since it put the supply across short PMOS and raised the
-       power-down current.
+       power-down current. At slow, about half of the loop bench's operating points are still
+       found only by ngspice's transient operating point, which the loop and handover benches
+       now run for 500 us: two runs by different paths then agree within 0.25 kHz at every
+       level, where the default 10 us had left up to 3 % between them (doc/failures.md).
    * - FR4. Pair 1's tail was in triode once the switch held the tail, so pair 2's UGF moved
        against pair 1's with the corner.
      - high

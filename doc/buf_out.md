@@ -20,14 +20,19 @@ Miller capacitor of cap_cmim from VOUT to the CC node of the summing stage. It d
 
 The output PMOS sources the load current (1 uA into 1 MOhm near full scale) plus the sink's
 current. It is wide, so it runs in weak inversion where gm per microampere is highest. Its gm
-places the non-dominant pole, gm over the load capacitance, at more than 3.2 times the unity-gain
-frequency, so a wake-up from the clamp overshoots little.
+places the non-dominant pole, gm over the load capacitance, near 1 MHz, about twice the
+unity-gain frequency; with the cascode compensation the phase margin is 75 to 77 deg.
 
 The Miller capacitor goes from VOUT to CC (indirect, or cascode, compensation), and the
 unity-gain frequency is gm1 / (2 pi Cc). Plain Miller compensation to O1 would lose loop gain
 where the output device leaves saturation within 50 mV of a rail, and the unity-gain frequency
 would fall there. The capacitor's top plate is on CC and its bottom plate, with the larger
 parasitic, on the driven VOUT.
+
+Cc is 1.2 pF (a 28.3 um square). Pair 1's 0.2 uA tail slews it at about 0.17 V/us; at 1.5 pF
+the 64 to 192 step took 6.1 to 6.3 us at typ and slow, over the specification's 6 us stretch,
+and at 1.2 pF it takes 5.4 to 5.7 us with the phase margin above 75 deg at every corner
+(doc/failures.md). A smaller Cc would raise the unity-gain frequency towards the output pole.
 
 ## Off and the sink
 
