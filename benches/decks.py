@@ -72,11 +72,14 @@ def post(script, *arguments):
     sys.stderr.write(done.stderr)
     if done.returncode != 0:
         raise DeckError(f"post/{script}.py failed")
-    sys.stdout.write(done.stdout)
     figures = {}
     for line in done.stdout.splitlines():
         name, _, value = line.partition(" = ")
-        figures[name.strip()] = float(value)
+        try:
+            figures[name.strip()] = float(value)
+        except ValueError:
+            raise DeckError(f"post/{script}.py printed a line that is no figure: {line!r}") from None
+    sys.stdout.write(done.stdout)
     return figures
 
 
