@@ -174,7 +174,9 @@ is from the schematic.
      - step and loop at typ, slow and fast; wake (ready_err_lsb)
      - Fixed. The 64 to 192 step settles in 5.41, 5.70 and 2.67 us (typ, slow, fast), so the
        6 us stretch is met; ugf_flat 6.9, 18.6 and 11.7 %, pm 75.3 to 76.4 deg; READY comes with
-       VOUT within 0.16, 0.006 and 0.019 LSB (signoff sim, buf_in and buf_out extracted).
+       VOUT within 0.16, 0.006 and 0.019 LSB (signoff sim, buf_in and buf_out extracted). At
+       the crossing of tt with wcs passives the step takes 6.20 us, so the stretch is missed
+       there (make crossings, schematic).
    * - FR7. The loop gain at low codes is short at fast, so the offset at code 8 exceeds that at
        code 64.
      - medium

@@ -186,8 +186,10 @@ The shortest benches at the crossings (`make crossings`, doc/crossings.md), on t
   crossing meets ugf_flat (6.7 to 18.3 %) and ipd (2.9 to 61.1 nA), and the rdac bench runs at
   slow and cold.
 - **ipd transient stops at ss, 1.32 V, 85 C.** Symptom: 'timestep too small' at node vref at
-  27.5 us, during the wake-up before the window, so no figure. Open. Five ipd runs of the same
-  pass ran past signoff's 30 min limit while CI shared the machine; run again alone, they met.
+  27.5 us, during the wake-up before the window, so no figure. Five ipd runs of the same pass
+  ran past signoff's 30 min limit while CI shared the machine; run again alone, they met. Fix:
+  with the macro transients in steps of at most 50 ns (Benches, the clamp's release), the
+  crossing ran through: 8.7 nA (make crossings at commit 21d3a9d).
 
 ## Layout
 - **LVS refused the schematic.** Symptom: signoff's lvs on buf_in: "the schematic holds ideal
