@@ -8,9 +8,9 @@ circuits changed. No limit was eased.
 
 Severity is high where a binding row fails or a block cannot work, medium where a row or a
 margin is at risk, and low for the project's own order. Status is that of the current
-schematic. The buffer changed after the last whole sign-off run, so a row marked open names the
-run that will decide it, and no figure from the earlier circuit is carried over. Every figure
-is from the schematic.
+circuit. "The CI run" is ``.ci/run`` on a clean clone of commit bdce3b1 on 2026-12-25, with
+buf_in and buf_out extracted and the other blocks as schematics; every other figure names its
+run.
 
 .. list-table::
    :header-rows: 1
@@ -27,7 +27,7 @@ is from the schematic.
      - OFF (not EN, or CLAMP) from the bias block pulls O1 to VDD. The sink's gate is grounded
        in power-down (it follows EN since FR5).
      - ipd, entered from ON at code 255; wake, VOUT during BIAS
-     - Met. ipd 61.1 nA at fast (the CI run on the README's date).
+     - Met. ipd 61.1 nA at fast (the CI run).
    * - DR2. The kit's bulk-drive factor is about 0.12, not 1/3. A small pair 2 puts the offset
        sigma at code 192 above 6 mV, and gm1 = gmb2 needs about 8 times pair 1's device current.
      - high
@@ -42,7 +42,7 @@ is from the schematic.
      - Indirect compensation: Cc from VOUT to CC, the source of the output-side NMOS cascode
        (F1).
      - loop at 0.05 V and VDD - 0.05 V, every corner
-     - Met. ugf_flat 6.6, 18.3 and 11.1 % and pm at least 77.4 degrees (typ, slow, fast; the CI
+     - Met. ugf_flat 6.9, 18.6 and 11.7 % and pm at least 75.3 degrees (typ, slow, fast; the CI
        run).
    * - DR4. The loop grid could step over the hand-over, and the overlap of the two pairs at
        slow was thin.
@@ -58,14 +58,14 @@ is from the schematic.
      - Output-stage gm for a non-dominant pole at least 3.2 times the UGF. The wake bench prints
        overshoot_lsb (stretch project row).
      - wake at codes 255, 8 and 176
-     - Open. The overshoot at the code where the hand-over starts is 1.29, 3.43 and 0.30 LSB
+     - Open. The overshoot at the code where the hand-over starts is 1.34, 3.59 and 0.45 LSB
        (typ, slow, fast; stretch row, the CI run), from the slow tail noted under FR2.
    * - DR6. READY was a blind count, so a READY before VOUT was valid passed.
      - high
      - READY defined as wake-up complete; N_SETTLE set from the slowest full-scale rise with
        margin; the error at READY printed.
      - wake (ready_err_lsb at most 0.5 LSB, project row, every corner)
-     - Met. ready_err_lsb 0.177, 0.084 and 0.019 (typ, slow, fast; the CI run), with READY
+     - Met. ready_err_lsb 0.164, 0.006 and 0.019 (typ, slow, fast; the CI run), with READY
        after 20 settle cycles.
    * - DR7. The model comparison was circular, so inl_err_lsb could never fail.
      - high
@@ -92,16 +92,18 @@ is from the schematic.
      - medium
      - Lines restated; small-signal settling judged at fast, the tree at slow.
      - step at every corner
-     - Met. settle 6.10, 6.27 and 3.33 us (the CI run); the 6 us stretch is missed at typ and
-       slow (FR6).
+     - Met. settle 5.41, 5.70 and 2.67 us (the CI run), the 6 us stretch too since the Miller
+       capacitor went to 1.2 pF (FR6).
    * - DR11. CI could not fit 30 minutes with 248 cold operating points a sample.
      - medium
      - Linearity as two DC sweeps composed (string and tree, then the buffer), held to the
        connected top by lincheck; transients capped; the clock stops after the wake-up; CPU
        time per bench in the README.
      - CI wall time
-     - Open. The whole run took 37 min on 8 cores with other simulations beside it; the
-       macro transients (iq, ipd, func and the wake codes, about 15 min each) set the length.
+     - Met. ``.ci/run`` took 25.6 min on 8 cores on a clean clone (the CI run), after the
+       operating points went straight to source stepping and the project's longest benches
+       were listed first; the README lists each bench's time. The macro transients (func, the
+       wake codes, iq and ipd, 15 to 16 min each while sharing the cores) set the length.
    * - S1. No defined state when the supply rises with PD low. A PMIC that holds PD low during
        the ramp can start the flops in ON, with EN high, CLAMP low and READY high while the bias
        and the string still settle.
@@ -121,7 +123,7 @@ is from the schematic.
        run side by side. The powered-down operating point at slow still failed until a pull-down
        held each code NOR's stack node and every node got a 10 pS and 1 fF floor
        (doc/failures.md). wake, func, ipd and lincheck ran at every corner they are judged at
-       (the CI run on the README's date).
+       (the CI run).
    * - FR2. The pair-2 feed was far too slow: about 310 um\ :sup:`2` of gate on a diode fed by
        nanoamps. VOUT crept after READY at the hand-over code, and the UGF notched across the
        hand-over at slow.
@@ -157,7 +159,7 @@ is from the schematic.
      - loop at typ, slow and fast; handover (vsd_tail1_min_mv)
      - Mended. A probe of the feed at fast showed DIBL in the short NMOS mirrors doubling pair
        2's share, so they went back to L = 10 um. The pair-2 share, set from the loop at three
-       corners, gives ugf_flat 18.3, 6.6 and 11.1 % (slow, typ, fast; signoff sim, buf_in and
+       corners, gives ugf_flat 18.6, 6.9 and 11.7 % (slow, typ, fast; the CI run, buf_in and
        buf_out extracted).
    * - FR5. The clamp release starved NB. The pass device joined the output sink's grounded gate
        to NB, NB dropped for about 2 us, and the wake to code 8 overshot.
@@ -174,7 +176,7 @@ is from the schematic.
      - step and loop at typ, slow and fast; wake (ready_err_lsb)
      - Fixed. The 64 to 192 step settles in 5.41, 5.70 and 2.67 us (typ, slow, fast), so the
        6 us stretch is met; ugf_flat 6.9, 18.6 and 11.7 %, pm 75.3 to 76.4 deg; READY comes with
-       VOUT within 0.16, 0.006 and 0.019 LSB (signoff sim, buf_in and buf_out extracted). At
+       VOUT within 0.16, 0.006 and 0.019 LSB (the CI run, buf_in and buf_out extracted). At
        the crossing of tt with wcs passives the step takes 6.20 us, so the stretch is missed
        there (make crossings, schematic).
    * - FR7. The loop gain at low codes is short at fast, so the offset at code 8 exceeds that at

@@ -12,9 +12,9 @@ sources. Targets: 1 LSB INL from 31 mV to 996 mV, under 9 uA, wake-up within 30 
 
 **State: every analog block and the sequencer built, the buffer core drawn; not yet signed
 off.** The whole DAC with its sequencer wakes and converts within 0.6 LSB at every corner, and
-every locked row that is built is met at typ, slow and fast. The real-number model, the
-sequencer's own benches and flow, and two planted faults are not built yet, and one project
-row is missed at slow; see the table and `signoff/pending`.
+every locked row that is built is met at typ, slow and fast, the 6 us settling stretch too.
+The real-number model, the sequencer's own benches and flow, and two planted faults are not
+built yet, and one project row is missed at slow; see the table and `signoff/pending`.
 
 ## Block diagram
 
@@ -55,50 +55,69 @@ junction of the drawn input wells (42 and 62 fF) stands in the parent `spice/buf
 | cell | area | DRC | LVS | input n-wells |
 |---|---|---|---|---|
 | buf_in | 2799 um2 | 0 errors | match | INP 154 um2: 30.7 fF of extracted wiring plus 42 fF of junction (estimate); INN 214 um2: 39.2 fF plus 62 fF |
-| buf_out | 3688 um2 | 0 errors | match | |
+| buf_out | 3410 um2 | 0 errors | match | |
 
 Areas from the CI run below; the well figures from the drawn wells of the same layout scripts
 (`make layout` prints them) and one extraction by signoff (doc/layout.md).
 
 ## Results
 
-Every figure is from `.ci/run` on a clean clone on 2026-12-25 (`signoff run` whole, its
-spec/values.csv), with buf_in and buf_out extracted and the other blocks as schematics. None
-comes from the model, which is not built. DNL and offset are over 30 fixed-seed mismatch
-samples at typ.
+Every figure is from `.ci/run` on a clean clone of commit bdce3b1 on 2026-12-25 (`signoff run`
+whole, its spec/values.csv), with buf_in and buf_out extracted and the other blocks as
+schematics (signoff labels such rows "on the schematic"). None comes from the model, which is
+not built. DNL and offset are over 30 fixed-seed mismatch samples at typ.
 
 | row | limit | typ | slow | fast | bench | status |
 |---|---|---|---|---|---|---|
 | inl (LSB) | <= 1 | 0.147 | 0.123 | 0.532 | linearity | met |
 | dnl (LSB, worst of 30 samples) | <= 1 | 0.054 | | | linearity | met |
 | offset sigma (mV, 30 samples) | <= 6 | 3.70 | | | offset | met |
-| ugf_flat (%) | <= 20 | 6.6 | 18.3 | 11.1 | loop | met (10 % stretch met at typ) |
-| pm (deg) | >= 55 | 77.4 | 78.3 | 78.6 | loop | met |
-| settle (us) | <= 15 | 6.10 | 6.27 | 3.33 | step | met (6 us stretch missed at typ and slow) |
+| ugf_flat (%) | <= 20 | 6.9 | 18.6 | 11.7 | loop | met (10 % stretch met at typ) |
+| pm (deg) | >= 55 | 75.3 | 76.4 | 76.2 | loop | met |
+| settle (us) | <= 15 | 5.41 | 5.70 | 2.67 | step | met (6 us stretch met too) |
 | wake (us) | <= 30 | 27.5 | 27.5 | 27.5 | wake | met |
 | iq (uA, worst of codes 8, 128, 255) | <= 9 | 7.90 | | | iq | met |
 | ipd (nA) | <= 100 | | | 61.1 | ipd | met |
 | func_typ (LSB) | <= 1 | 0.142 | | | func | met |
-| func (LSB) | <= 1 | 0.142 | 0.273 | 0.567 | func | met |
+| func (LSB) | <= 1 | 0.142 | 0.273 | 0.568 | func | met |
 | model_inl, seq_*, flow_* | | | | | | not built, pending |
 | handover_vbs (mV, project) | >= 0 | 79.6 | 47.6 | 122.7 | handover | met |
-| wake_ready_err (LSB, project) | <= 0.5 | 0.177 | 0.084 | 0.019 | wake | met |
-| step_ho_settle (us, project) | <= 15 | 3.62 | 3.69 | 3.94 | step_ho | met |
+| wake_ready_err (LSB, project) | <= 0.5 | 0.164 | 0.006 | 0.019 | wake | met |
+| step_ho_settle (us, project) | <= 15 | 2.89 | 3.16 | 3.22 | step_ho | met |
 | step_start (mV, project) | 490 to 510 | 498.6 | 498.7 | 498.3 | step | met |
-| lincheck_top (LSB, project) | <= 0.05 | 0.026 | 0.263 | 0.021 | lincheck | missed at slow, pending |
+| lincheck_top (LSB, project) | <= 0.05 | 0.026 | 0.260 | 0.021 | lincheck | missed at slow, pending |
 | seq_ready (us, project, gate netlist) | 27 to 28 | 27.50 | 27.50 | 27.50 | seqcheck | met (seq_enable, seq_clamp, seq_off met too) |
 
-Wake overshoot (stretch, project): 1.29, 3.43 and 0.30 LSB (typ, slow, fast), at the code where
-the hand-over starts. Below the hand-over pair 2's wells are forward biased by up to 152, 196 and
-109 mV (typ, slow, fast), a junction current of 2.4 pA, 0.02 pA and 235 pA for a lone pair-2
-device at that bias (handover bench). The buffer's and bias's operating points at typical are
-in doc/buffer_op.md (`make opt`).
+Wake overshoot (stretch, project): 1.34, 3.59 and 0.45 LSB (typ, slow, fast), at the code where
+the hand-over starts, from the slow tail that also sets lincheck_top at slow (doc/failures.md,
+with three attempts at it). Below the hand-over pair 2's wells are forward biased by up to 152,
+196 and 109 mV (typ, slow, fast), a junction current of 2.4 pA, 0.02 pA and 235 pA for a lone
+pair-2 device at that bias (handover bench). The buffer's and bias's operating points at
+typical are in doc/buffer_op.md (`make opt`). The blocks' shortest benches at the
+specification's crossings meet their rows at every crossing (doc/crossings.md).
 
-CPU time per run (one ngspice thread, wall time of an earlier whole run on a loaded machine): gmb and handover
-a few s; step about 1.5 min; loop about 5 min; linearity about 1.5 min a corner or sample;
-offset about 15 s a sample; lincheck and seqcheck about 4 min; iq, ipd, func and each wake code
-about 15 min. `.ci/run` took 37 min on 8 cores, with other simulations running at low priority
-beside it, against the 30 min that CI aims at; the four macro transients set the length.
+`.ci/run` took 25.6 min on 8 cores (1535 s, nothing else running); `signoff run
+signoff/nutrad.toml` took 24.4 min of it. Time per run of each bench in that run, as wall time
+from its deck to its last output while up to eight benches shared the eight cores (a wake run
+is three ngspice side by side, one a code):
+
+| bench | runs | each | sum |
+|---|---|---|---|
+| func | 3 | 893 to 955 s | 2800 s |
+| wake | 3 | 856 to 903 s | 2654 s |
+| linearity | 33 | 50 to 94 s | 2138 s |
+| iq | 1 | 929 s | 929 s |
+| ipd | 1 | 908 s | 908 s |
+| seqcheck | 3 | 240 to 266 s | 766 s |
+| lincheck | 3 | 192 to 224 s | 636 s |
+| loop | 3 | 17 to 199 s | 237 s |
+| offset | 30 | 6 to 8 s | 195 s |
+| step_ho | 3 | 28 to 36 s | 93 s |
+| step | 3 | 25 to 28 s | 80 s |
+| handover | 3 | 3 to 9 s | 19 s |
+
+Alone, one ngspice thread takes about 2.4 min for the first 10 us of a macro transient (the
+wake at typ, clock running) and 49 s for the linearity bench's string-and-tree sweep at typ.
 
 ## Set-up
 

@@ -77,13 +77,13 @@ the s1 well (305 um2, pair 1's common source), the replica's well WR (109 um2, f
 
 ## Results
 
-From `.ci/run` on a clean clone on 2026-12-25 (`signoff run signoff/buf_in.toml` and
+From `.ci/run` on a clean clone of commit bdce3b1 on 2026-12-25 (`signoff run signoff/buf_in.toml` and
 `signoff run signoff/buf_out.toml`, extracted, parasitics "c", three corners each).
 
 | cell | area | DRC | LVS | row | typ | slow | fast |
 |---|---|---|---|---|---|---|---|
 | buf_in | 2799 um2 | 0 errors | match | inwell_vbs >= 0 mV | 79.6 | 47.6 | 122.7 |
-| buf_out | 3688 um2 | 0 errors | match | outswing_cc 1.3 to 1.7 pF | 1.51 | 1.66 | 1.36 |
+| buf_out | 3410 um2 | 0 errors | match | outswing_cc 1.0 to 1.4 pF | 1.21 | 1.33 | 1.09 |
 
 `make layout` reports no LU.b or wide-metal violation on either cell. Every row of
 signoff/nutrad.toml simulates both cells extracted (the README's table, same run). Before the
