@@ -37,7 +37,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 save vout ready code
-* Steps of at most 50 ns: with 100 ns, the record at typ, code 255, stopped at the clamp's
+* Steps of at most 50 ns: with 100 ns, the wake record at typ, code 255, stopped at the clamp's
 * release (9.505 us, 'timestep too small') once the Miller capacitor went to 1.2 pF.
 tran 20n 120u 0 50n
 wrdata func.dat v(vout) v(ready) v(code)

@@ -33,7 +33,7 @@ rl vout 0 1meg
 crdy ready 0 20f
 .control
 save vout ready i(vdd) i(vref) i(vdvdd)
-* Steps of at most 50 ns: with 100 ns, the record at typ, code 255, stopped at the clamp's
+* Steps of at most 50 ns: with 100 ns, the wake record at typ, code 255, stopped at the clamp's
 * release (9.505 us, 'timestep too small') once the Miller capacitor went to 1.2 pF.
 tran 20n 80u 0 50n
 let itot = -(i(vdd) + i(vref))

@@ -45,7 +45,7 @@ set wr_vecnames
 option numdgt=7
 set label = "$&code"
 save vout ready pd
-* Steps of at most 50 ns: with 100 ns, the record at typ, code 255, stopped at the clamp's
+* Steps of at most 50 ns: with 100 ns, the wake record at typ, code 255, stopped at the clamp's
 * release (9.505 us, 'timestep too small') once the Miller capacitor went to 1.2 pF.
 tran 20n 50u 0 50n
 wrdata wake_{$label}.dat v(vout) v(ready) v(pd)

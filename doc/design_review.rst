@@ -57,9 +57,10 @@ run.
      - medium
      - Output-stage gm for a non-dominant pole at least 3.2 times the UGF. The wake bench prints
        overshoot_lsb (stretch project row).
-     - wake at codes 255, 8 and 176
-     - Open. The overshoot at the code where the hand-over starts is 1.34, 3.59 and 0.45 LSB
-       (typ, slow, fast; stretch row, the CI run), from the slow tail noted under FR2.
+     - wake at codes 255, 8 and the code where the hand-over starts
+     - Open. The overshoot is 1.34, 3.59 and 0.45 LSB (typ, slow, fast; stretch row, the CI
+       run): at typ and slow at the hand-over code, from the slow tail noted under FR2; at
+       fast at code 8 (0.99, 1.28 and 0.45 LSB at code 8; under 0.001 LSB at code 255).
    * - DR6. READY was a blind count, so a READY before VOUT was valid passed.
      - high
      - READY defined as wake-up complete; N_SETTLE set from the slowest full-scale rise with

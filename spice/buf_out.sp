@@ -2,9 +2,9 @@
 .subckt buf_out VDD VSS O1 CC VOUT OFF OFFB NB EN
 
 * OUTPUT
-XMO    VOUT O1 VDD VDD  sg13_lv_pmos w=20u l=0.5u ng=4 $ 1.2..2.2 uA in weak inversion: gm ~ 30 uS puts gm/C_L near 1 MHz, over 3 x the UGF
+XMO    VOUT O1 VDD VDD  sg13_lv_pmos w=20u l=0.5u ng=4 $ 1.2..2.2 uA in weak inversion: gm ~ 30 uS puts gm/C_L near 1 MHz, about 2 x the UGF
 XMSNK  VOUT nbo VSS VSS sg13_lv_nmos w=24u l=10u ng=6  $ 1.2 uA (6 x bias diode 4/10); weak inversion, saturated down to ~0.1 V
-XCC1   CC VOUT cap_cmim w=28.3u l=28.3u                 $ 1.2 pF: slew 0.2 uA / 1.2 pF = 0.17 V/us; gm1 ~ 3 uS -> UGF ~ 0.4 MHz, a third of the output pole; top plate on CC, bottom on the driven VOUT
+XCC1   CC VOUT cap_cmim w=28.3u l=28.3u                 $ 1.2 pF: slew 0.2 uA / 1.2 pF = 0.17 V/us; gm1 ~ 3 uS -> UGF ~ 0.45 MHz, about half the output pole; top plate on CC, bottom on the driven VOUT
 
 * OFF AND POWER-DOWN
 * The sink's gate follows EN, not OFF: it is on NB from the start of the bias phase, so the

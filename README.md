@@ -88,10 +88,11 @@ not built. DNL and offset are over 30 fixed-seed mismatch samples at typ.
 | lincheck_top (LSB, project) | <= 0.05 | 0.026 | 0.260 | 0.021 | lincheck | missed at slow, pending |
 | seq_ready (us, project, gate netlist) | 27 to 28 | 27.50 | 27.50 | 27.50 | seqcheck | met (seq_enable, seq_clamp, seq_off met too) |
 
-Wake overshoot (stretch, project): 1.34, 3.59 and 0.45 LSB (typ, slow, fast), at the code where
-the hand-over starts, from the slow tail that also sets lincheck_top at slow (doc/failures.md,
-with three attempts at it). Below the hand-over pair 2's wells are forward biased by up to 152,
-196 and 109 mV (typ, slow, fast), a junction current of 2.4 pA, 0.02 pA and 235 pA for a lone
+Wake overshoot (stretch, project): 1.34, 3.59 and 0.45 LSB (typ, slow, fast). At typ and slow
+the worst is at the code where the hand-over starts (178 and 130), from the slow tail that also
+sets lincheck_top at slow (doc/failures.md, with three attempts at it); code 8 overshoots by
+0.99, 1.28 and 0.45 LSB, and code 255 by under 0.001 LSB. Below the hand-over pair 2's wells
+are forward biased by up to 152, 196 and 109 mV (typ, slow, fast), a junction current of 2.4 pA, 0.02 pA and 235 pA for a lone
 pair-2 device at that bias (handover bench). The buffer's and bias's operating points at
 typical are in doc/buffer_op.md (`make opt`). The blocks' shortest benches at the
 specification's crossings meet their rows at every crossing (doc/crossings.md).
