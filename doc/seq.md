@@ -48,8 +48,11 @@ and ON, so once READY is high nothing but the clock toggles.
 N_SETTLE must cover the slowest wake-up at the slowest corner with margin, because READY is
 defined as VOUT within 0.5 LSB of the code held since release. The wake bench checks this at
 the moment READY rises. The slowest case is not full scale but the code at the start of the
-buffer's hand-over, where VOUT keeps a slow tail: at slow it entered the 0.5 LSB band 25.4 us
-after PD fell, so N_SETTLE went from 14 to 20 (READY at 27.5 us, inside the 30 us row).
+buffer's hand-over, where VOUT keeps a slow tail. At slow it entered the 0.5 LSB band 25.4 us
+after PD fell in an earlier wake bench run, with the 1.5 pF Miller capacitor, so N_SETTLE went
+from 14 to 20 (READY at 27.5 us, inside the 30 us row). In the CI run of commit bdce3b1
+(buf_in and buf_out extracted) it stays in the band of its level at 50 us from 25.9 us on
+(code 130), against 17.3 us at code 255 and 11.3 us at code 8, read from the wake records.
 
 ## Power-up
 
