@@ -65,7 +65,8 @@ Areas from the CI run below; the well figures from the drawn wells of the same l
 Every figure is from `.ci/run` on a clean clone of commit bdce3b1 on 2026-12-25 (`signoff run`
 whole, its spec/values.csv), with buf_in and buf_out extracted and the other blocks as
 schematics (signoff labels such rows "on the schematic"). None comes from the model, which is
-not built. DNL and offset are over 30 fixed-seed mismatch samples at typ.
+not built. DNL and offset are over 30 fixed-seed mismatch samples at typ. `.ci/run` on a clean
+clone of commit 1c4d956 (comments and docs changed since) gave the same figures in 25.3 min.
 
 | row | limit | typ | slow | fast | bench | status |
 |---|---|---|---|---|---|---|
