@@ -86,6 +86,11 @@ select -assert-count 3 nutrad_seq/o:* %ci1:+sg13g2_dfrbp_1\[Q,Q_N\] nutrad_seq/t
 tee -o $out/stat.txt stat
 write_spice -top nutrad_seq $out/nutrad_seq.spice
 
+# Gate netlist for the Icarus reset test, under its own name beside the RTL
+yosys rename nutrad_seq nutrad_seq_gates
+write_verilog -noattr $out/nutrad_seq_gates.v
+yosys rename nutrad_seq_gates nutrad_seq
+
 # WRAP FOR NGSPICE
 set body ""
 set used {}
