@@ -79,5 +79,36 @@ traps:
 
 The seqcheck bench runs the gate netlist alone at every corner. Project rows hold EN, CLAMP and
 READY to their counts (one to two, 7 to 8 and 27 to 28 clock periods after PD falls) and the
-return to OFF to within 10 ns of PD rising. The Icarus self-checking bench, the reset test and
-the OpenROAD flow script are not built yet.
+return to OFF to within 10 ns of PD rising.
+
+The command bench `seq` runs two Icarus testbenches, and its figures are judged at typical
+only, since the logic has no process corner in Icarus:
+
+- `benches/seq_check.sv` drives the RTL inside the real-number model (`model/nutrad_model.sv`),
+  whose parameters the bench first makes from block runs at the corner signoff passes. After
+  each rising CLK edge it compares {EN, CLAMP, READY} with the state that the counts alone
+  give (EN at the second edge after PD falls, CLAMP N_BIAS edges later, READY N_SETTLE edges
+  after that), and expects OFF 1 ns after PD rises with no clock edge. Any output change that
+  is neither at a rising edge with PD low nor at PD's rise, or a second change in one time
+  step, is a glitch. At each READY it takes VOUT and requires it within 0.5 LSB of where VOUT
+  settles over the next 100 us, and VOUT must stay in that band. The scenarios are wake-ups at
+  codes 255, 8, 128, 192, 64 and 100, code changes once ON, PD in BIAS, SETTLE and ON between
+  clock edges, PD pulses of 300 ns, 1 ns and 600 ns (the last across a rising edge), and six
+  codes and release phases drawn with a fixed seed. It prints `seq.failures` and `seq.checks`.
+- `benches/seq_reset.sv` runs the RTL and the gate netlist side by side (`make seq` also
+  writes the mapped netlist as Verilog, module `nutrad_seq_gates`, which runs on the kit's
+  Verilog cell models). The clock and PD start unknown. From PD's first rise on, every output
+  change and a sample every 10 ns are looked at, through PD with the clock unknown, stopped
+  and running, three wake-ups, PD between edges with the clock stopped high, and a PD pulse
+  shorter than a clock period. `seq.unknown_outputs` counts the output bits (three per
+  netlist) that were ever X or Z. A run with no unknown output must also show its three
+  wake-ups in each netlist, since a netlist stuck in reset shows no X.
+
+`post/seq.py` reads both logs, and a log cut short or missing a count fails the bench.
+
+Note that the RTL's flops reset on PD's edge in simulation, so the testbenches raise PD from
+X (as the supplies come up) rather than starting it high at time 0, where no edge would occur
+until the first clock edge.
+
+Planted fault `one_flop_synchroniser` (tests/faults) cuts the synchroniser to one flop, so EN
+rises one edge early, and seq_bench must fail.
