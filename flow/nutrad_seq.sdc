@@ -21,7 +21,7 @@ set_false_path -from [get_ports PD]
 # soft clamp, about 50 fF), and READY leaves the macro, so 100 fF covers gates and wires.
 set_load 0.1 [all_outputs]
 
-# Nothing in the analog top samples these outputs. The 900 ns output delay asks each one to
-# settle within 100 ns of its CLK edge, so every phase keeps its length in clock periods.
+# Nothing in the analog top samples these outputs. The 900 ns output delay gives each one 100 ns
+# from its CLK edge, a tenth of the period and well inside the one-period windows of the wake-up.
 set_output_delay -clock clk -max 900 [all_outputs]
 set_output_delay -clock clk -min 0 [all_outputs]

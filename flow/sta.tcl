@@ -25,6 +25,7 @@ puts "corner $corner, [file tail $liberty]"
 check_setup -verbose
 report_checks -path_delay max -format full_clock_expanded -fields {slew cap fanout} -digits 3
 report_checks -path_delay min -format full_clock_expanded -fields {slew cap fanout} -digits 3
+report_check_types -max_slew -max_capacitance -max_fanout -violators
 
 # WORST SLACKS
 puts "setup_slack_ns [format %.4f [worst_slack -max]]"
