@@ -75,9 +75,74 @@ traps:
   inverted and its output taken from Q_N, and the script checks that every output is a flop pin.
 - Constants come from tie cells, so no ideal source appears inside the block.
 
+## Stock flow
+
+The sequencer is also taken through the ihp-sg13g2 platform of the OpenROAD flow scripts under
+$FLOW_HOME, as a hard block that stands on its own. `flow/run.sh` runs the stock flow with our
+configuration (`flow/config.mk`) and constraints (`flow/nutrad_seq.sdc`) from the RTL to a
+routed block with filler cells and its GDS. It then times the final database with OpenROAD, one
+Liberty corner at a time (`flow/sta.tcl`), with the extracted SPEF and our SDC, and prints
+setup_slack_ns, hold_slack_ns (the worst of slow and fast) and route_violations (left by
+detailed routing, from the flow's metrics) through `flow/figures.py`. It exits non-zero and
+prints no figure when a stage or a report is missing. `make flow` runs it into `build/flow/`,
+and signoff runs it as the bench `flow`, which the rows flow_setup, flow_hold and flow_drc
+judge. The flow synthesises the RTL with its own yosys script, so its netlist is not
+`build/seq/seq.sp`. It maps CLAMP's flop with an inverter after Q and puts a buffer at every
+port, and neither can glitch.
+
+The settings beyond the platform's defaults are:
+
+- Corners slow and fast from the platform's Liberty (1.08 V at 125 C, 1.32 V at -40 C), which
+  cover the project's slow and fast corners in temperature. The flow repairs both, with a hold
+  margin of 0.1 ns.
+- A core utilisation of 25 %. The stock grid's TopMetal1 straps need a core over about 54 um
+  wide, so 40 % stops the grid with PDN-0185.
+- Inputs on the bottom edge and outputs on the top edge, on Metal2 (`flow/pins.tcl`). Pins
+  placed on the side edges lie under the ring's via stacks. In a first run with the placer's
+  own pin positions, one spacing violation there took detailed routing 19 passes and 3 minutes
+  to clear.
+- Tracks on the cells' grid (0.48 um in x, 0.42 um in y on Metal1 to Metal5) and a global
+  routing layer adjustment of 0.3.
+- A clock tree with leaf clusters of 8 at most (Liberty's fanout limit binds the tree too) and
+  a buffer every 100 um. Timing repair runs after the tree in `flow/post_cts.tcl`, which reads
+  the SDC again with the clock propagated.
+- Filler cells sg13g2_fill_1 and sg13g2_fill_2, with no decap cells. No metal density fill is
+  drawn.
+
+| constraint | value | reason |
+|---|---|---|
+| CLK | 1000 ns period | the 1 MHz bench clock |
+| derate | 0.95 early, 1.05 late, cells and nets | on-chip variation at both corners |
+| CLK, PD drivers | sg13g2_buf_4 | driven by logic on DVDD |
+| PD | false path | see below |
+| EN, CLAMP, READY load | 100 fF | switch gates across the analog top (CLAMP's 0.5 um x 10 um soft clamp is about 50 fF) and READY's macro pin, with wires |
+| EN, CLAMP, READY output delay | 900 ns max, 0 min | nothing samples them, so each gets 100 ns from its CLK edge, well inside the one-period windows of the wake-up |
+
+PD needs no timing. Its assertion clears every flop without a clock. At its release every
+state and counter flop already holds the value its D input asks for, because sync1 is still
+0, so only sync1 can go metastable and the EN flop re-times it. The time from PD rising to OFF
+is the seq_off row, measured on the gate netlist in ngspice.
+
+The figures below come from `signoff sim signoff/nutrad.toml flow --corner typ` at commit
+25744a6, which took 77 s of wall time (detailed routing 21 s). `make flow` at the same commit
+gave the same figures, and `make flow-png` drew `doc/seq_layout.png` from its GDS.
+
+| figure | slow | fast | row |
+|---|---|---|---|
+| setup slack (ns) | 98.603 | 99.420 | flow_setup, >= 0, met |
+| hold slack (ns) | 0.469 | 0.196 | flow_hold, >= 0, met |
+| detailed-routing violations | 0 | | flow_drc, = 0, met |
+
+The worst setup path is CLAMP's output, from its flop through the inverter and the output
+buffer into 100 fF. The worst hold path runs from sync1 to the EN flop. The block holds 71
+cells (9 flops, 3 clock buffers) on a die of 97.5 um x 97.5 um with a core of 61 um x 61 um,
+and the stock ring around the core takes most of that area.
+
+![Routed sequencer](seq_layout.png)
+
 ## Verification
 
 The seqcheck bench runs the gate netlist alone at every corner. Project rows hold EN, CLAMP and
 READY to their counts (one to two, 7 to 8 and 27 to 28 clock periods after PD falls) and the
-return to OFF to within 10 ns of PD rising. The Icarus self-checking bench, the reset test and
-the OpenROAD flow script are not built yet.
+return to OFF to within 10 ns of PD rising. The stock flow's rows are described above. The Icarus
+self-checking bench and the reset test are not built yet.
