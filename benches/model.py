@@ -1,0 +1,64 @@
+#!/usr/bin/env python3
+"""Command bench model: the real-number model against the connected analog top."""
+
+import os
+import subprocess
+
+import decks
+import model_params
+
+PARAMS = "nutrad_model.params"
+
+# Two sweeps a deck, three decks side by side; no sweep crosses 64, 128 or 192.
+PARTS = [((8, 63), (64, 90)), ((91, 127), (128, 172)), ((173, 191), (192, 255))]
+
+SOURCES = ["model/tb_model_codes.sv", "model/nutrad_model.sv", "rtl/nutrad_seq.sv"]
+RECORDS = ["model_codes.dat", "model_wake.dat", "model_step.dat"]
+
+
+def top_decks():
+    return [decks.Deck("model_top.sp", f"run_top_{part}.sp", f"model_top_{part}.dat",
+                       [f".csparam part = {part}",
+                        f".csparam first1 = {first[0]}", f".csparam last1 = {first[1]}",
+                        f".csparam first2 = {second[0]}", f".csparam last2 = {second[1]}"])
+            for part, (first, second) in enumerate(PARTS, start=1)]
+
+
+def setting(name):
+    text = os.environ.get(name, "")
+    try:
+        return float(text)
+    except ValueError:
+        raise decks.DeckError(f"{name} = '{text}' is not a number") from None
+
+
+def run(command, folder, log):
+    with open(folder / log, "w") as out:
+        done = subprocess.run(command, cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+    if done.returncode != 0:
+        raise decks.DeckError(f"{command[0]} exited with {done.returncode} (see {log})")
+
+
+def run_model(folder):
+    """Compile the model with its testbench and run it in the run folder."""
+    for record in RECORDS:
+        (folder / record).unlink(missing_ok=True)
+    run(["iverilog", "-g2012", "-s", "tb_model_codes", "-o", "tb_model_codes.vvp",
+         *[str(decks.ROOT / source) for source in SOURCES]], folder, "iverilog.log")
+    run(["vvp", "-n", "tb_model_codes.vvp", f"+vref={setting('SIGNOFF_VREF'):.9g}",
+         f"+fclk={setting('SIGNOFF_FCLK'):.9g}"], folder, "vvp.log")
+    for record in RECORDS:
+        if not (folder / record).is_file():
+            raise decks.DeckError(f"the model's testbench wrote no {record} (see vvp.log)")
+
+
+def body():
+    folder, _, _ = decks.environment()
+    model_params.write_params(folder / PARAMS)
+    decks.run_all(top_decks())
+    run_model(folder)
+    decks.post("model", str(folder))
+
+
+if __name__ == "__main__":
+    decks.main("model.py", body)
