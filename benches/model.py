@@ -5,23 +5,30 @@ import os
 import subprocess
 
 import decks
+import gen_edges
 import model_params
 
 PARAMS = "nutrad_model.params"
 
-# Two sweeps a deck, three decks side by side; no sweep crosses 64, 128 or 192.
-PARTS = [((8, 63), (64, 90)), ((91, 127), (128, 172)), ((173, 191), (192, 255))]
+# Three decks side by side, each from power-down: its first code until FIRST_US, then one code
+# more every HOLD_US.
+PARTS = [(8, 90), (91, 172), (173, 255)]
+FIRST_US, HOLD_US = 22, 2.5
 
 SOURCES = ["model/tb_model_codes.sv", "model/nutrad_model.sv", "rtl/nutrad_seq.sv"]
 RECORDS = ["model_codes.dat", "model_wake.dat", "model_step.dat"]
 
 
 def top_decks():
-    return [decks.Deck("model_top.sp", f"run_top_{part}.sp", f"model_top_{part}.dat",
-                       [f".csparam part = {part}",
-                        f".csparam first1 = {first[0]}", f".csparam last1 = {first[1]}",
-                        f".csparam first2 = {second[0]}", f".csparam last2 = {second[1]}"])
-            for part, (first, second) in enumerate(PARTS, start=1)]
+    made = []
+    for part, (first, last) in enumerate(PARTS, start=1):
+        schedule = [(0, first)] + [((FIRST_US + HOLD_US * (code - first - 1)) * 1e-6, code)
+                                   for code in range(first + 1, last + 1)]
+        stop = (FIRST_US + HOLD_US * (last - first)) * 1e-6
+        made.append(decks.Deck("model_top.sp", f"run_top_{part}.sp", f"model_top_{part}.dat",
+                               [f".csparam part = {part}", f".csparam tstop = {stop:.9g}",
+                                *gen_edges.code_sources(schedule)]))
+    return made
 
 
 def setting(name):

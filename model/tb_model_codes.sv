@@ -17,7 +17,7 @@ module tb_model_codes;
   logic       dstep = 1'b0;
   logic [7:0] code = 8'd255;
   logic       ready;
-  real        vref, fclk, vout, idd, before;
+  real        vref, fclk, vout, idd, earlier;
   int         fd;
 
   nutrad_model #(.T_STEP_NS(T_STEP_NS)) dut (
@@ -60,11 +60,13 @@ module tb_model_codes;
       forever #(0.5e9 / fclk) clk = ~clk;
     join_none
 
-    // Samples fall half-way between the model's updates, so that no sample races one.
-    #(T_STEP_NS / 2.0);
+    // PD rises after time 0, so that the sequencer's flops see its edge, and samples fall
+    // half-way between the model's updates, so that no sample races one.
+    #(T_STEP_NS / 4.0);
+    pd = 1'b1;
+    #(T_STEP_NS / 4.0);
 
     // WAKE-UP AT CODE 255
-    pd = 1'b1;
     fd = open_table("model_wake.dat", "time v(vout) v(ready) v(pd) idd");
     record_wake(OFF_NS);
     pd = 1'b0;
@@ -78,9 +80,9 @@ module tb_model_codes;
     for (int k = 8; k <= 255; k++) begin
       code = k[7:0];
       #(HOLD_NS - DRIFT_NS);
-      before = vout;
+      earlier = vout;
       #(DRIFT_NS);
-      $fdisplay(fd, "%0d %.9e %.9e", k, vout, vout - before);
+      $fdisplay(fd, "%0d %.9e %.9e", k, vout, vout - earlier);
     end
     $fclose(fd);
 

@@ -11,20 +11,59 @@ import wake
 CPU = re.compile(r"^Total analysis time \(seconds\) = (\S+)\s*$")
 
 
-def top_codes(folder):
-    """The transistor sweeps (model_top_*.dat) at whole codes; their points between codes are
-    stepping stones and are skipped."""
+WINDOW = 0.5e-6   # VOUT at a code: mean over the last WINDOW of its hold
+SETTLED = 0.02    # LSB: largest change between the hold's last two windows
+
+
+def top_codes(folder, lsb):
+    """VOUT at each code held in the transistor records (model_top_*.dat).
+
+    A hold is a run of samples whose v(code) stays within 0.01 of one integer; its value is
+    the time-weighted mean over its last WINDOW, which may differ from the mean over the
+    WINDOW before by at most SETTLED.
+    """
     paths = sorted(folder.glob("model_top_*.dat"))
     if not paths:
         table.fail(f"no model_top_*.dat in {folder}")
-    sweep, vout = [], []
+    found = {}
     for path in paths:
         data = table.read_table(path)
-        sweep.append(data.scale())
-        vout.append(data.column("v(vout)"))
-    sweep, vout = np.concatenate(sweep), np.concatenate(vout)
-    whole = np.abs(sweep - np.rint(sweep)) <= 0.01
-    return sweep[whole], vout[whole]
+        t, code, vout = data.column("time"), data.column("v(code)"), data.column("v(vout)")
+        table.need_increasing(t, f"{path.name}: time")
+        whole = np.rint(code)
+        steady = np.abs(code - whole) <= 0.01
+        i = 0
+        while i < len(t):
+            if not steady[i]:
+                i += 1
+                continue
+            j = i
+            while j + 1 < len(t) and steady[j + 1] and whole[j + 1] == whole[i]:
+                j += 1
+            number = int(whole[i])
+            if linearity.FIRST <= number <= linearity.LAST and j > i:
+                if number in found:
+                    table.fail(f"{path.name}: code {number} is held twice")
+                found[number] = hold_value(t[i:j + 1], vout[i:j + 1], lsb,
+                                           f"{path.name}: code {number}")
+            i = j + 1
+    missing = [c for c in range(linearity.FIRST, linearity.LAST + 1) if c not in found]
+    if missing:
+        table.fail(f"model_top_*.dat: code {missing[0]} is never held")
+    codes = np.arange(linearity.FIRST, linearity.LAST + 1)
+    return codes.astype(float), np.array([found[c] for c in codes])
+
+
+def hold_value(t, v, lsb, what):
+    if t[-1] - t[0] < 2 * WINDOW:
+        table.fail(f"{what}: held for {(t[-1] - t[0]) * 1e6:.3g} us, under {2e6 * WINDOW:.3g} us")
+    last = table.window_mean(t, v, t[-1] - WINDOW, what)
+    inside = t <= t[-1] - WINDOW
+    before = table.window_mean(t[inside], v[inside], t[-1] - 2 * WINDOW, what)
+    if abs(last - before) > SETTLED * lsb:
+        table.fail(f"{what}: VOUT moved {abs(last - before) / lsb:.3g} LSB between the last two "
+                   f"{WINDOW * 1e6:.3g} us of its hold ({SETTLED} LSB allowed)")
+    return last
 
 
 def model_codes(path, lsb):
@@ -92,7 +131,7 @@ def cpu_time(folder):
 def measure(args):
     lsb = args.vref / 256.0
     folder = args.dir
-    codes, top_v, _, top_inl, top_dnl = linearity.endpoint(*top_codes(folder), "model_top_*.dat")
+    codes, top_v, _, top_inl, top_dnl = linearity.endpoint(*top_codes(folder, lsb), "model_top_*.dat")
     sweep, vout = model_codes(folder / "model_codes.dat", lsb)
     _, model_v, _, model_inl, model_dnl = linearity.endpoint(sweep, vout, "model_codes.dat")
     error, error_code = inl_difference(model_inl, top_inl, codes)

@@ -20,17 +20,27 @@ def spike(code, size):
     return size * (CODES == code)
 
 
-def write_top(post, folder, inl, parts=((8, 130), (131, 255))):
-    """The transistor sweeps at quarter codes: whole codes carry the line plus inl (LSB), the
-    stepping stones between them lie far off, as a half-switched tree might."""
+def write_top(post, folder, inl, parts=((8, 130), (131, 255)), tau=0.2e-6, hold=2.5e-6):
+    """Transistor records as the deck writes them: each code held for `hold` after a 10 ns
+    edge, VOUT settling to the line plus inl (LSB) as a single pole of tau; the first code
+    held from the start."""
     for number, (first, last) in enumerate(parts, start=1):
-        sweep = np.arange(first, last + 0.125, 0.25)
-        whole = np.rint(sweep)
-        vout = 0.004 + LSB * sweep + LSB * np.interp(whole, CODES, inl)
-        vout[sweep != whole] += 0.1
-        post.write(folder / f"model_top_{number}.dat", ["v-sweep", "v(vout)"], [sweep, vout],
-                   blocks=[int(np.count_nonzero(sweep < first + 60)),
-                           int(np.count_nonzero(sweep >= first + 60))])
+        codes = list(range(first, last + 1)) if isinstance(first, int) else list(first)
+        t, code, vout = [], [], []
+        level = 0.0
+        for n, k in enumerate(codes):
+            start = 0.0 if n == 0 else 20e-6 + hold * (n - 1)
+            target = 0.004 + LSB * k + LSB * np.interp(k, CODES, inl)
+            previous = codes[n - 1] if n else k
+            span = np.concatenate([start + np.arange(0, 10e-9, 1e-9),
+                                   start + np.arange(10e-9, (20e-6 if n == 0 else hold), 50e-9)])
+            share = np.clip((span - start) / 10e-9, 0, 1)
+            t.append(span)
+            code.append(previous + share * (k - previous))
+            vout.append(target + (level - target) * np.exp(-(span - start) / tau))
+            level = vout[-1][-1]
+        post.write(folder / f"model_top_{number}.dat", ["time", "v(code)", "v(vout)"],
+                   [np.concatenate(t), np.concatenate(code), np.concatenate(vout)])
 
 
 def write_codes(post, folder, inl, change=None):
@@ -155,14 +165,25 @@ def test_missing_transistor_sweep(post, good):
     fails(post.run("model", good, "--vref", VREF), "model_top_")
 
 
-def test_transistor_sweep_missing_a_code(post, good, tmp_path):
+def test_transistor_record_missing_a_code(post, good):
     write_top(post, good, 0 * bow(CODES), parts=((8, 130), (132, 255)))
-    fails(post.run("model", good, "--vref", VREF), "code 131 is present 0 times")
+    fails(post.run("model", good, "--vref", VREF), "code 131 is never held")
 
 
-def test_transistor_sweeps_overlap(post, good):
+def test_transistor_records_overlap(post, good):
     write_top(post, good, 0 * bow(CODES), parts=((8, 130), (130, 255)))
-    fails(post.run("model", good, "--vref", VREF), "code 130 is present 2 times")
+    fails(post.run("model", good, "--vref", VREF), "code 130 is held twice")
+
+
+def test_unsettled_transistor_hold(post, good):
+    # a pole of 1 us leaves about 0.08 LSB of a 1 LSB step between the last two windows
+    write_top(post, good, 0 * bow(CODES), tau=1e-6)
+    fails(post.run("model", good, "--vref", VREF), "moved")
+
+
+def test_short_transistor_hold(post, good):
+    write_top(post, good, 0 * bow(CODES), hold=0.8e-6)
+    fails(post.run("model", good, "--vref", VREF), "held for")
 
 
 @pytest.mark.parametrize("line", ["100 garbage 0", "1.0e+02 3.9e-01", " 1.0e+02  nan 0"])

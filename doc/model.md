@@ -1,0 +1,131 @@
+# Real-number model
+
+The model (`model/nutrad_model.sv`, module `nutrad_model`) stands in for the macro in logic
+simulation. It runs in Icarus (`iverilog -g2012`) with the sequencer's own RTL
+(`rtl/nutrad_seq.sv`), which it instantiates for EN, CLAMP and READY, so its modes and timing
+are those of the sequencer. Its analog behaviour comes from a parameter file that block runs of
+the transistors write at one corner (`benches/model_params.py`, function `write_params`).
+
+## Ports and parameters
+
+| port | direction | type | function |
+|---|---|---|---|
+| CLK | in | logic | sequencer clock |
+| PD | in | logic | power-down, high = off |
+| D[7:0] | in | logic | code |
+| VREF | in | real | reference (V) |
+| VOUT | out | real | output (V), updated every T_STEP_NS |
+| READY | out | logic | the sequencer's READY |
+| IDD | out | real | current from VDD and VREF together (A) |
+
+| parameter | default | meaning |
+|---|---|---|
+| PARAMS | "nutrad_model.params" | parameter file |
+| N_BIAS, N_SETTLE | 6, 20 | passed to the sequencer |
+| T_STEP_NS | 10.0 | update step of VOUT (ns) |
+| V_OS | 0.0 | mismatch offset added at VOUT (V) |
+
+## Equations
+
+The output moves toward a target that depends on the code and VREF:
+
+    target = VREF x code / 256 + e_string(code) + e_buf(v_tap) + V_OS
+    e_string(code) = (v_tap,table(code) - VREF_table x code / 256) x VREF / VREF_table
+    v_tap = VREF x code / 256 + e_string(code)
+    e_buf(v) = VOUT_buf(v) - v, linear between the points of the buffer's transfer
+
+- v_tap,table is the tap voltage of the string and tree alone at each code, at the table's
+  VREF. Codes below the table's first code (8) take that code's string error.
+- VOUT_buf is the buffer and bias alone in unity gain. Outside its sweep the error at the
+  nearer end holds.
+- With EN high and CLAMP low (SETTLE and ON), every step of dt = T_STEP_NS moves VOUT by
+  (target - VOUT)(1 - exp(-2 pi UGF dt)), limited to slew_up x dt upward and slew_down x dt
+  downward. A large step is therefore slew-limited and ends as a single pole of
+  tau = 1 / (2 pi UGF).
+- With CLAMP high or EN low (OFF and BIAS) the output stage is off and VOUT decays to ground
+  as exp(-dt / tau_clamp), which also holds it there in BIAS.
+- IDD is the file's current of the mode: OFF (EN low), BIAS (CLAMP high), SETTLE (READY low)
+  and ON.
+- A code with an unknown bit leaves VOUT where it is. Before PD is first high the
+  sequencer's state is unknown, as in the macro, and VOUT stays at 0 V.
+
+The model reads its file at time 0. A missing file, a missing, repeated or unknown key, a
+garbled line (a word after the numbers included), a gap in the codes or a buffer input that
+does not rise ends the simulation with `$fatal`.
+
+## Parameter file
+
+One entry a line, SI units, `#` starting a comment line. `write_params(path)` runs the three
+decks side by side at the corner that signoff passes (`$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST`)
+and raises `decks.DeckError` on any failure.
+
+| key | unit | block run | how |
+|---|---|---|---|
+| vref_table_v | V | | the corner's `vref` |
+| tap CODE V | V | `lin_tap.sp`: string and tree alone, DC sweep of codes 8 to 255 | tap voltage |
+| buf VIN VOUT | V | `lin_buf.sp`: buffer and bias alone in unity gain, DC sweep in 1 mV steps | output against input |
+| slew_down_v_per_s | V/s | `model_dyn.sp` | 30 % to 70 % of the step from code 192 to 64 |
+| slew_up_v_per_s | V/s | `model_dyn.sp` | 30 % to 70 % of the step from code 64 to 192 |
+| ugf_hz | Hz | `model_dyn.sp` | ln 9 / (2 pi t_r), t_r the 10 % to 90 % rise of the step from 192 to 196 |
+| tau_clamp_s | s | `model_dyn.sp` | from the OFF edge to VOUT at 1/e of its value there (from code 196) |
+| idd_off_a | A | `model_dyn.sp` | mean over 0.5 to 2 us, OFF |
+| idd_bias_a | A | `model_dyn.sp` | mean over the last 2 us of 6 us in BIAS |
+| idd_settle_a | A | `model_dyn.sp` | mean over the 12 us from the clamp's release at code 255, the rise from ground included |
+| idd_on_a | A | `model_dyn.sp` | mean over 3 us at code 255, settled |
+
+`model_dyn.sp` is the connected analog top (5 pF and 1 MOhm) with EN, CLAMP and the code
+driven through the modes by the bench (OFF 2 us, BIAS 6 us, then ON at 255, 192, 64, 192 and
+196, then OFF), every edge in ten 1 ns segments. Currents are averages over a transient,
+never from an operating point. No block run gives the offset's sigma, so the file carries
+none and V_OS stays a parameter; the offset bench's figure is the one to draw it from.
+
+## Model bench
+
+The command bench `model` (`benches/model.py`) compares the model with the transistors:
+
+1. `write_params` makes the parameter file in the run folder.
+2. The connected analog top (`benches/model_top.sp`) runs apart from the block runs, as
+   three transients side by side (codes 8 to 90, 91 to 172, 173 to 255). Each starts in
+   power-down, enables at 2 us, holds its first code until 22 us and then steps one code
+   every 2.5 us. VOUT at a code is the mean over the last 0.5 us of its hold, and the two
+   last 0.5 us windows must agree within 0.02 LSB.
+3. The model runs in Icarus (`model/tb_model_codes.sv`): a wake-up at code 255 from PD
+   falling, every code from 8 to 255 held 5 us (20 us for the first), and the step from
+   64 to 192.
+4. `post/model.py` prints the figures.
+
+DC sweeps of the connected top did not converge: whole-code steps at almost every code,
+quarter-code steps with the bits ramped between codes at 63 to 64, and fresh operating points
+at most codes. The transient is the fallback.
+
+| figure | definition | unit |
+|---|---|---|
+| inl_err_lsb | largest code-by-code difference of the model's and the transistors' endpoint INL, codes 8 to 255 (row model_inl) | LSB |
+| inl_err_code | its code | |
+| inl_lsb, dnl_lsb | the model's endpoint INL and DNL | LSB |
+| top_inl_lsb, top_dnl_lsb | the transistors' | LSB |
+| offset_err_mv | model less transistors at code 8 | mV |
+| settle_us | the model's 64 to 192 step, settled to 0.5 LSB as the step bench defines it | us |
+| wake_us | the model's wake-up at code 255, PD falling to READY with VOUT within 0.5 LSB (as the wake bench) | us |
+| iq_ua | the model's IDD in ON | uA |
+| ipd_na | the model's IDD in OFF | nA |
+| top_cpu_s | ngspice's analysis time of the three transistor decks, summed | s |
+
+Because the parameters come from the string and the buffer apart, tree leakage or input
+loading of the tap that shows only in the connected top moves inl_err_lsb.
+
+## Limits
+
+- The buffer's transfer is static. The slow tail after large steps near the start of the
+  buffer's hand-over (doc/failures.md) is not modelled, and neither are ringing, glitches at
+  code changes, the tree's settling apart from the small step, or a load other than 5 pF
+  and 1 MOhm.
+- One exponential for the clamp, while the clamp device is in saturation for the first part
+  of the decay.
+- The current in each mode is one number. ON is taken at code 255, where the load draws most,
+  and SETTLE averages the rise from ground to code 255.
+- The file holds one corner. The model is only as good as the decks at that corner.
+
+## Results
+
+RESULTS_PLACEHOLDER
