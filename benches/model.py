@@ -11,9 +11,10 @@ import model_params
 PARAMS = "nutrad_model.params"
 
 # Three decks side by side, each from power-down: its first code until FIRST_US, then one code
-# more every HOLD_US.
+# more every HOLD_US. The first hold is long because the wake-up leaves a slow tail: held 20 us,
+# the first codes of a deck read up to 0.19 LSB off the model.
 PARTS = [(8, 90), (91, 172), (173, 255)]
-FIRST_US, HOLD_US = 22, 2.5
+FIRST_US, HOLD_US = 60, 2.5
 
 SOURCES = ["model/tb_model_codes.sv", "model/nutrad_model.sv", "rtl/nutrad_seq.sv"]
 RECORDS = ["model_codes.dat", "model_wake.dat", "model_step.dat"]

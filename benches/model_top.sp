@@ -43,6 +43,6 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 wrdata $table v(code) v(vout)
-rusage totaltime
+rusage
 .endc
 .end

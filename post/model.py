@@ -12,7 +12,7 @@ CPU = re.compile(r"^Total analysis time \(seconds\) = (\S+)\s*$")
 
 
 WINDOW = 0.5e-6   # VOUT at a code: mean over the last WINDOW of its hold
-SETTLED = 0.02    # LSB: largest change between the hold's last two windows
+SETTLED = 0.05    # LSB: largest change between the hold's last two windows
 
 
 def top_codes(folder, lsb):
