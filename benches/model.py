@@ -1,0 +1,72 @@
+#!/usr/bin/env python3
+"""Command bench model: the real-number model against the connected analog top."""
+
+import os
+import subprocess
+
+import decks
+import gen_edges
+import model_params
+
+PARAMS = "nutrad_model.params"
+
+# Three decks side by side, each from power-down: its first code until FIRST_US, then one code
+# more every HOLD_US. The first hold is long because the wake-up leaves a slow tail: held 20 us,
+# the first codes of a deck read up to 0.19 LSB off the model.
+PARTS = [(8, 90), (91, 172), (173, 255)]
+FIRST_US, HOLD_US = 60, 2.5
+
+SOURCES = ["model/tb_model_codes.sv", "model/nutrad_model.sv", "rtl/nutrad_seq.sv"]
+RECORDS = ["model_codes.dat", "model_wake.dat", "model_step.dat"]
+
+
+def top_decks():
+    made = []
+    for part, (first, last) in enumerate(PARTS, start=1):
+        schedule = [(0, first)] + [((FIRST_US + HOLD_US * (code - first - 1)) * 1e-6, code)
+                                   for code in range(first + 1, last + 1)]
+        stop = (FIRST_US + HOLD_US * (last - first)) * 1e-6
+        made.append(decks.Deck("model_top.sp", f"run_top_{part}.sp", f"model_top_{part}.dat",
+                               [f".csparam part = {part}", f".csparam tstop = {stop:.9g}",
+                                *gen_edges.code_sources(schedule)]))
+    return made
+
+
+def setting(name):
+    text = os.environ.get(name, "")
+    try:
+        return float(text)
+    except ValueError:
+        raise decks.DeckError(f"{name} = '{text}' is not a number") from None
+
+
+def run(command, folder, log):
+    with open(folder / log, "w") as out:
+        done = subprocess.run(command, cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+    if done.returncode != 0:
+        raise decks.DeckError(f"{command[0]} exited with {done.returncode} (see {log})")
+
+
+def run_model(folder):
+    """Compile the model with its testbench and run it in the run folder."""
+    for record in RECORDS:
+        (folder / record).unlink(missing_ok=True)
+    run(["iverilog", "-g2012", "-s", "tb_model_codes", "-o", "tb_model_codes.vvp",
+         *[str(decks.ROOT / source) for source in SOURCES]], folder, "iverilog.log")
+    run(["vvp", "-n", "tb_model_codes.vvp", f"+vref={setting('SIGNOFF_VREF'):.9g}",
+         f"+fclk={setting('SIGNOFF_FCLK'):.9g}"], folder, "vvp.log")
+    for record in RECORDS:
+        if not (folder / record).is_file():
+            raise decks.DeckError(f"the model's testbench wrote no {record} (see vvp.log)")
+
+
+def body():
+    folder, _, _ = decks.environment()
+    model_params.write_params(folder / PARAMS)
+    decks.run_all(top_decks())
+    run_model(folder)
+    decks.post("model", str(folder))
+
+
+if __name__ == "__main__":
+    decks.main("model.py", body)
