@@ -145,6 +145,38 @@ Each: symptom, cause, fix. Runs on the schematic, `signoff sim` at one corner.
   signoff's (about 3 min a corner). seqcheck now has project rows (seq_enable, seq_clamp,
   seq_ready, seq_off) in signoff/nutrad.toml.
 
+- **String parameters in Icarus.** Symptom: iverilog 13 stopped with "Unable to bind variable"
+  where the testbench passed its own string parameter on to the model's PARAMS. Cause: Icarus
+  takes a string parameter override only as a literal. Fix: benches/seq_check.sv takes the file
+  name as a macro (NUTRAD_PARAMS), which benches/seq.py defines.
+- **RTL reset only at an edge.** Symptom: with PD high from time 0, the RTL's outputs stayed X
+  until the first clock edge, and the self-checking bench counted a glitch there. Cause: the
+  flops' asynchronous reset is an edge in the RTL's event list, and a signal that starts high
+  has none. Fix: the testbenches raise PD from X at 1 ns, as the supplies come up with PD held.
+
+## Model
+- **The connected top's DC sweep does not converge.** Symptom: whole-code `.dc` steps of the
+  connected analog top failed at almost every code, quarter-code steps with the bits ramped
+  failed at the 63 to 64 carry, and fresh operating points failed at most codes other than 8.
+  Cause: the same as the linearity sweep's (Benches), not found. Fix: the model bench steps the
+  connected top through its codes in a transient from power-down and reads the end of each
+  code's hold.
+- **First codes off after the wake-up.** Symptom: with the first code held 20 us after the
+  enable, the first codes of a deck that started inside the buffer's hand-over range read up
+  to 0.19 LSB off the model (code 173). Cause: the slow tail after the wake-up (Buffer). Fix:
+  a longer first hold.
+
+## Stock flow
+- **Core too narrow for the stock grid.** Symptom: the power grid stage stopped with PDN-0185
+  (insufficient width, 48.96 um) at a core utilisation of 40 %. Cause: the platform's
+  TopMetal1 straps need a core over about 54 um wide. Fix: 25 %.
+- **Pins under the ring.** Symptom: with the placer's own pin positions, a Metal3 spacing
+  violation between CLK and VDD took detailed routing 19 passes and 3 min to clear. Cause: pins
+  on the side edges lay under the ring's via stacks. Fix: inputs on the bottom edge and
+  outputs on the top edge, on Metal2 (flow/pins.tcl); routing then takes 4 passes.
+- **Filler cells after routing.** The platform places filler cells after detailed routing, not
+  before, and nothing checks the routing again. fill_1 and fill_2 left it clean here.
+
 ## Power-down
 - **ipd 140.5 nA at fast (limit 100 nA).** The devices' own currents in a DC operating point
   in power-down at fast (ngspice `show`): the pair-2 feed MP1 carried 73 nA, 14 x the leakage
