@@ -44,10 +44,10 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 set label = "$&code"
-save vout ready pd
+save vout ready pd i(vdd) i(vref) i(vdvdd)
 * Steps of at most 50 ns: with 100 ns, the wake record at typ, code 255, stopped at the clamp's
 * release (9.505 us, 'timestep too small') once the Miller capacitor went to 1.2 pF.
 tran 20n 50u 0 50n
-wrdata wake_{$label}.dat v(vout) v(ready) v(pd)
+wrdata wake_{$label}.dat v(vout) v(ready) v(pd) i(vdd) i(vref) i(vdvdd)
 .endc
 .end
