@@ -1,6 +1,8 @@
 * Nutrad -- noise bench: string, tree and buffer in unity gain at code 128, small-signal noise
 .include $ROOT/spice/buffer.sp
 vdd   vdd 0 {vdd}
+* ngspice's noise analysis names an input source that has an AC value: VREF's, switched off
+* for the impedance run
 vref  vrefs 0 dc {vref} ac 1
 rref  vrefs vref 10
 cref  vref 0 100p
@@ -9,10 +11,6 @@ ven   en 0 {vdd}
 vcl   clamp 0 0
 vlo   dlo 0 0
 vhi   dhi 0 {vdd}
-* Without these the noise analysis's own operating point did not converge at typ (the
-* operating point alone did, by source stepping): 10 pS and 1 fF on every node, as in the
-* macro decks. They add no noise source.
-.option rshunt=1e11 cshunt=1e-15
 
 * THE ANALOG TOP AT CODE 128, ITS TAP BROUGHT OUT
 xdac  vref 0 vdd en dlo dlo dlo dlo dlo dlo dlo dhi vtap rdac
@@ -28,6 +26,7 @@ itap  0 vtap dc 0 ac 0
 btemp tcel 0 v = temper
 
 .control
+* no option klu: ngspice runs no noise analysis under KLU
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
@@ -45,7 +44,8 @@ noise v(vout) vref dec 20 10 1meg
 setplot noise1
 let vout_nv = onoise_spectrum*1e9
 wrdata noise.dat vout_nv
-let grid = abs(frequency[0]/10 - 1) + abs(frequency[40]/1e3 - 1) + abs(frequency[80]/1e5 - 1)
+let grid = abs(frequency[0]/10 - 1) + abs(frequency[40]/1e3 - 1) + abs(frequency[60]/1e4 - 1)
+let grid = grid + abs(frequency[80]/1e5 - 1)
 set grid = "$&grid"
 let n1k = vout_nv[40]
 let n10k = vout_nv[60]
@@ -86,7 +86,7 @@ if $grid < 1e-6
   echo "tap_thermal_ratio = $&ratio"
   echo "rtap_kohm = $&rkohm"
 else
-  echo "noise: the sweep's points are off 10 Hz, 1 kHz and 100 kHz by $grid in all: no figure"
+  echo "noise: the sweep's points are off 10 Hz, 1, 10 and 100 kHz by $grid in all: no figure"
 end
 .endc
 .end

@@ -207,8 +207,9 @@ def column_of(data, names, what):
 
 # FIGURES
 
-def new_figure(rows, title):
-    fig, axes = plt.subplots(rows, 1, figsize=SIZE, dpi=DPI, sharex=True, squeeze=False)
+def new_figure(rows, title, heights=None):
+    fig, axes = plt.subplots(rows, 1, figsize=SIZE, dpi=DPI, sharex=True, squeeze=False,
+                             gridspec_kw={"height_ratios": heights} if heights else None)
     fig.suptitle(title, fontsize=11)
     return fig, axes[:, 0]
 
@@ -316,7 +317,8 @@ def plot_wake(runs):
         t = data.column("time") * 1e6
         figures = wake.one_file(path, vref / 256.0)
         ax.plot(t, data.column("v(vout)") * 1e3, color=COLOURS["typ"], linewidth=1.2,
-                label=f"VOUT, typ, code {code}: within 0.5 LSB {figures['wake_us']:.1f} us after PD")
+                label=f"VOUT, typ, code {code}: wake-up {figures['wake_us']:.1f} us, "
+                      f"overshoot {figures['overshoot_lsb']:.2f} LSB")
         ready_axis = ax.twinx()
         ready_axis.plot(t, data.column("v(ready)"), color="#ff7f0e", linewidth=0.9,
                         linestyle="--", label="READY")
@@ -326,49 +328,60 @@ def plot_wake(runs):
         ax.set_ylabel("VOUT (mV)")
         lines = ax.get_legend_handles_labels()
         more = ready_axis.get_legend_handles_labels()
-        ax.legend(lines[0] + more[0], lines[1] + more[1], fontsize=8, loc="center right")
+        ax.legend(lines[0] + more[0], lines[1] + more[1], fontsize=8, loc="lower right")
     axes[-1].set_xlabel("time (us)")
     finish(fig, caption(runs, "wake", ("typ",)))
     return fig
+
+
+def current_text(value):
+    return f"{value * 1e9:.1f} nA" if abs(value) < 1e-6 else f"{value * 1e6:.2f} uA"
 
 
 def plot_current(runs):
     folder = run_folder(runs, "wake", "typ")
     params = corner_params(folder)
     if "fclk" not in params:
-        table.fail(f"{folder / 'header.spice'}: no .param fclk")
+        table.fail(f"{folder}: no .param fclk among the corner's")
     period = 1.0 / params["fclk"]
-    fig, (ax,) = new_figure(1, "Supply current through the modes at typ (wake bench)")
+    fig, (ax, ax_dig) = new_figure(2, "Supply current through the modes at typ (wake bench)",
+                                   heights=(3, 1))
     windows = None
     notes = []
-    for code, colour in ((255, COLOURS["typ"]), (8, "#9467bd")):
+    for code, colour in ((255, COLOURS["typ"]), (8, "#ff7f0e")):
         path = folder / f"wake_{code}.dat"
         data = table.read_table(path)
         t = data.column("time")
         analog = supply_current(data, path.name, "vdd", "vref")
         digital = supply_current(data, path.name, "vdvdd")
         windows = mode_windows(t, data.column("v(pd)"), data.column("v(ready)"), period, path.name)
-        ax.plot(t * 1e6, analog * 1e6, color=colour, linewidth=0.9,
+        ax.plot(t * 1e6, analog * 1e6, color=colour, linewidth=1.0,
                 label=f"VDD + VREF, typ, code {code}")
+        for supply, current in (("VDD + VREF", analog), ("DVDD", digital)):
+            means = [window_average(t, current, *windows[m], f"{path.name}, {m}") for m in windows]
+            note = f"{supply}, code {code}: " + ", ".join(
+                f"{m} {current_text(value)}" for m, value in zip(windows, means))
+            notes.append(note)
+            print(f"wake_current: {note}")
         if code == 255:
-            ax.plot(t * 1e6, digital * 1e6, color="#8c564b", linewidth=0.7,
-                    label="DVDD, typ, code 255")
-        means = [window_average(t, analog, *windows[m], f"{path.name}, {m}") for m in windows]
-        notes.append(f"code {code}: " + ", ".join(
-            f"{m} {value * 1e9:.1f} nA" if m == "OFF" else f"{m} {value * 1e6:.2f} uA"
-            for m, value in zip(windows, means)))
+            ax_dig.plot(t * 1e6, digital * 1e6, color="#8c564b", linewidth=0.7,
+                        label="DVDD, typ, code 255")
     shades = {"OFF": "#eeeeee", "BIAS": "#fff2cc", "SETTLE": "#dbe9f6", "ON": "#e2f0d9"}
     top = 12.0
     for mode, (start, end) in windows.items():
-        ax.axvspan(start * 1e6, end * 1e6, color=shades[mode], zorder=0)
-        ax.text(0.5 * (start + end) * 1e6, 0.93 * top, mode, ha="center", fontsize=9)
+        for axis in (ax, ax_dig):
+            axis.axvspan(start * 1e6, end * 1e6, color=shades[mode], zorder=0)
+        ax.text(0.5 * (start + end) * 1e6, 0.92 * top, mode, ha="center", fontsize=9)
     ax.set_ylim(-1.0, top)
     ax.set_xlim(0, windows["ON"][1] * 1e6)
-    ax.set_ylabel("current (uA); clipped at the top")
-    ax.set_xlabel("time (us); PD falls at 2 us, modes from READY's rise and the CLK count")
+    ax.set_ylabel("VDD + VREF (uA)")
+    ax_dig.set_ylim(-5.0, 50.0)
+    ax_dig.set_ylabel("DVDD (uA)")
+    ax_dig.set_xlabel("time (us); PD falls at 2 us; modes from READY's rise and the CLK count")
     ax.legend(fontsize=8, loc="center left")
-    ax.text(0.99, 0.04, "mean per mode, VDD + VREF\n" + "\n".join(notes), transform=ax.transAxes,
-            ha="right", va="bottom", fontsize=7.5,
+    ax_dig.legend(fontsize=8, loc="upper right")
+    ax.text(0.99, 0.03, "mean per mode (both axes clipped at the top)\n" + "\n".join(notes),
+            transform=ax.transAxes, ha="right", va="bottom", fontsize=7,
             bbox={"facecolor": "white", "edgecolor": "#cccccc"})
     finish(fig, caption(runs, "wake", ("typ",)))
     return fig
@@ -376,9 +389,9 @@ def plot_current(runs):
 
 def plot_noise(runs):
     folder = run_folder(runs, "noise", "typ")
-    figures = printed_figures(Path(runs) / "noise_typ.log")
+    figures = printed_figures(folder / "run.log")
     vn_1k, vn_rms, ratio = need(figures, ("vn_nv_rthz_1k", "vn_uv_rms", "tap_thermal_ratio"),
-                                "noise_typ.log")
+                                str(folder / "run.log"))
     out = table.read_table(folder / "noise.dat")
     tap = table.read_table(folder / "noise_tap.dat")
     thermal = table.read_table(folder / "noise_4ktr.dat")

@@ -104,7 +104,7 @@ def fill_noise(root, folder, corner):
     Post.write(folder / "noise.dat", ["frequency", "vout_nv"], [f, 70 * np.sqrt(1 + 1e3 / f)])
     Post.write(folder / "noise_tap.dat", ["frequency", "tap_nv"], [f, 65 * np.sqrt(1 + 1e3 / f)])
     Post.write(folder / "noise_4ktr.dat", ["frequency", "thermal"], [f, np.full(f.size, 65.0)])
-    (root / "noise_typ.log").write_text(
+    (folder / "run.log").write_text(
         "vn_nv_rthz_1k = 99.0\nvn_uv_rms = 72.1\ntap_thermal_ratio = 1.001\n")
 
 
@@ -260,7 +260,7 @@ def test_every_plot_is_written_small(tmp_path):
     "step_typ/spec/step/typ/step.dat",
     "wake_typ/spec/wake/typ/wake_8.dat",
     "noise_typ/spec/noise/typ/noise.dat",
-    "noise_typ.log",
+    "noise_typ/spec/noise/typ/run.log",
     "loop_slow.commit",
 ])
 @pytest.mark.parametrize("how", ["missing", "garbled"])

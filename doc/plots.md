@@ -1,0 +1,102 @@
+# Datasheet plots
+
+The datasheet's curves are drawn by `post/plots.py` from the records that `make plots` leaves in
+`build/plots`. Each bench runs as `signoff sim signoff/nutrad.toml BENCH --corner C -j 1
+--samples 0 --out build/plots/BENCH_C`, so buf_in and buf_out are extracted (signoff's default)
+and rdac, bias, buf_fold and the sequencer are schematics. No plot comes from the model.
+
+The wake bench runs first and alone, because it runs three ngspice side by side. The linearity
+runs (two ngspice each) and the one-ngspice runs then go in two chains side by side, one run of
+each chain at a time, so that no more than three ngspice run at once. Beside each run folder
+make leaves its printed output (`.log`), its wall time (`.time`) and the commit of its sources
+(`.commit`), which is the last commit that changed a file the records come from. The script
+names that commit, the bench, the corners and the netlists in the line under each plot. It
+fails, naming the file, on a missing or garbled record, and then writes no PNG at all.
+
+The PNGs are generated files, committed with their generator. The layout pictures
+(`buf_in_layout.png`, `buf_out_layout.png`) come from `make layout-png` and are not part of this
+target.
+
+## Plots
+
+Every PNG below was made by `make plots` from a clean `build/plots`, with the sources at commit
+82289d8a604f, buf_in and buf_out extracted and the other blocks as schematics.
+
+| PNG | bench | corners | content |
+|---|---|---|---|
+| `inl_dnl.png` | linearity | typ, slow, fast | INL and DNL against code, endpoint line through codes 8 and 255, composed from `lin_tap.dat` and `lin_buf.dat` by `post/linearity.py` |
+| `loop_ugf_pm.png` | loop | typ, slow, fast | UGF relative to its value at 0.5 V, and the phase margin, against the input level (`post/loop.py` at each level) |
+| `step.png` | step | typ, slow, fast | the 64 to 192 code step, VOUT and its distance from final in LSB |
+| `wake.png` | wake | typ | wake-up from power-down at codes 255 and 8, with PD and READY |
+| `wake_current.png` | wake | typ | supply current through OFF, BIAS, SETTLE and ON, with its mean in each mode |
+| `noise.png` | noise | typ | output noise density at code 128, the tap's density and sqrt(4kT Re Z) of the tap |
+
+Wall time of each run, with up to three ngspice running:
+
+| run | wall time |
+|---|---|
+| wake at typ | 448 s |
+| linearity at typ, slow, fast | 53, 85, 48 s |
+| loop at typ, slow, fast | 21, 123, 19 s |
+| step at typ, slow, fast | 23, 28, 22 s |
+| noise at typ | 20 s |
+| whole target | 710 s |
+
+## Current per mode
+
+The wake record holds the currents of the VDD, VREF and DVDD sources beside VOUT, READY and PD.
+Adding them changed no figure of the wake bench at typ (every printed figure equal to nine
+digits), and the first four columns of each record came out identical with and without them.
+READY's rise is read off the record. BIAS and SETTLE start 26 and 20 CLK periods before it,
+because the sequencer moves only on rising CLK edges. The means are time-weighted over each
+mode, at typ:
+
+| mode | VDD + VREF, code 255 | VDD + VREF, code 8 | DVDD, code 255 |
+|---|---|---|---|
+| OFF | 0.6 nA | 0.6 nA | 610 nA |
+| BIAS | 3.14 uA | 3.11 uA | 742 nA |
+| SETTLE | 7.87 uA | 5.47 uA | 718 nA |
+| ON | 7.90 uA | 5.46 uA | 40.6 nA |
+
+The DVDD current is that of the sequencer with the bench clock running. The bench clock stops
+after 30 periods, early in ON, so the ON figure is mostly leakage.
+
+## Noise estimate
+
+The noise bench (`benches/noise.sp`) runs ngspice's small-signal `.noise` on the string, tree
+and buffer in unity gain at code 128, loaded by 5 pF and 1 MOhm. VREF and IBIAS are ideal
+sources. The figures are an estimate from `.noise` at the operating point. ngspice has no
+periodic noise analysis, so nothing from the sequencer's clock or any other large-signal effect
+is included. The bench does not set KLU, because ngspice refuses a noise analysis under it.
+
+| figure | value | unit |
+|---|---|---|
+| vn_nv_rthz_1k (output density at 1 kHz) | 1143 | nV/rtHz |
+| vn_nv_rthz_10k | 508 | nV/rtHz |
+| vn_nv_rthz_100k | 407 | nV/rtHz |
+| vn_uv_rms (output, integrated 10 Hz to 1 MHz) | 375 | uV rms |
+| tap_nv_rthz_100k (at the buffer's input) | 80.7 | nV/rtHz |
+| tap_4ktr_nv_rthz_100k (sqrt(4kT Re Z) of the tap) | 77.1 | nV/rtHz |
+| tap_thermal_ratio | 1.046 | |
+| rtap_kohm (Re Z of the tap at 10 Hz) | 359 | kOhm |
+
+375 uV rms is 0.096 LSB. The buffer sets the output noise. A one-off run of the same deck with
+a noise summary at every point (outside `make plots`) split the output density by block:
+
+| source | 1 kHz | 100 kHz |
+|---|---|---|
+| buf_fold PMOS loads | 1017 nV/rtHz | 279 nV/rtHz |
+| buf_fold NMOS sinks | 451 nV/rtHz | 231 nV/rtHz |
+| buf_in | 249 nV/rtHz | 108 nV/rtHz |
+| bias | 13 nV/rtHz | 130 nV/rtHz |
+| rhigh string | 66 nV/rtHz | 63 nV/rtHz |
+| tree and code drivers | 45 nV/rtHz | 45 nV/rtHz |
+
+The fold's devices are flicker-dominated below about 10 kHz.
+
+We checked that the kit's rhigh resistors make thermal noise before trusting the figure. At
+code 128 the tap sees 64 units of 3.9 kOhm in parallel halves, and 4kTR of 250 kOhm at 27 C is
+64 nV/rtHz, against the 63 nV/rtHz of the string's units at the output at 100 kHz in the
+one-off run. In the bench itself, the tap's `.noise` density at 100 kHz is 1.046 times
+sqrt(4kT Re Z) of the tap (`tap_thermal_ratio`), where Re Z includes the tree's switches. The
+rhigh units also carry flicker noise, which raises the tap to 144 nV/rtHz at 10 Hz.
