@@ -20,7 +20,7 @@ target.
 ## Plots
 
 Every PNG below was made by `make plots` from a clean `build/plots`, with the sources at commit
-82289d8a604f, buf_in and buf_out extracted and the other blocks as schematics.
+7c82d7ae5168, buf_in and buf_out extracted and the other blocks as schematics.
 
 | PNG | bench | corners | content |
 |---|---|---|---|
@@ -35,12 +35,12 @@ Wall time of each run, with up to three ngspice running:
 
 | run | wall time |
 |---|---|
-| wake at typ | 448 s |
-| linearity at typ, slow, fast | 53, 85, 48 s |
-| loop at typ, slow, fast | 21, 123, 19 s |
-| step at typ, slow, fast | 23, 28, 22 s |
-| noise at typ | 20 s |
-| whole target | 710 s |
+| wake at typ | 496 s |
+| linearity at typ, slow, fast | 51, 81, 45 s |
+| loop at typ, slow, fast | 20, 118, 18 s |
+| step at typ, slow, fast | 22, 26, 21 s |
+| noise at typ | 21 s |
+| whole target | 747 s |
 
 ## Current per mode
 
