@@ -10,11 +10,12 @@ import model_params
 
 PARAMS = "nutrad_model.params"
 
-# Three decks side by side, each from power-down: its first code until FIRST_US, then one code
-# more every HOLD_US. The first hold is long because the wake-up leaves a slow tail: held 20 us,
-# the first codes of a deck read up to 0.19 LSB off the model.
-PARTS = [(8, 90), (91, 172), (173, 255)]
-FIRST_US, HOLD_US = 60, 2.5
+# Two decks side by side, each from power-down: its first code until its first hold ends (us),
+# then one code more every HOLD_US. The wake-up leaves a slow tail inside the buffer's hand-over
+# range: held 20 us there, a deck's first codes read up to 0.19 LSB off the model, so the upper
+# deck holds its first code 60 us. Three decks took 1111 s of CPU at typ, one deck 816 s.
+PARTS = [(8, 131, 30), (132, 255, 60)]
+HOLD_US = 2.5
 
 SOURCES = ["model/tb_model_codes.sv", "model/nutrad_model.sv", "rtl/nutrad_seq.sv"]
 RECORDS = ["model_codes.dat", "model_wake.dat", "model_step.dat"]
@@ -22,10 +23,10 @@ RECORDS = ["model_codes.dat", "model_wake.dat", "model_step.dat"]
 
 def top_decks():
     made = []
-    for part, (first, last) in enumerate(PARTS, start=1):
-        schedule = [(0, first)] + [((FIRST_US + HOLD_US * (code - first - 1)) * 1e-6, code)
+    for part, (first, last, first_us) in enumerate(PARTS, start=1):
+        schedule = [(0, first)] + [((first_us + HOLD_US * (code - first - 1)) * 1e-6, code)
                                    for code in range(first + 1, last + 1)]
-        stop = (FIRST_US + HOLD_US * (last - first)) * 1e-6
+        stop = (first_us + HOLD_US * (last - first)) * 1e-6
         made.append(decks.Deck("model_top.sp", f"run_top_{part}.sp", f"model_top_{part}.dat",
                                [f".csparam part = {part}", f".csparam tstop = {stop:.9g}",
                                 *gen_edges.code_sources(schedule)]))
