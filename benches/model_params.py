@@ -48,6 +48,9 @@ def dynamics_sources():
 
 def mean_between(t, y, start, end, what):
     """Time-weighted mean of y over start <= t <= end; at least 3 samples."""
+    if t[0] > start or t[-1] < end:
+        table.fail(f"{what}: the record runs from {t[0]:.6g} to {t[-1]:.6g} s, not over the whole "
+                   f"window from {start:.6g} to {end:.6g} s")
     inside = (t >= start) & (t <= end)
     if np.count_nonzero(inside) < 3:
         table.fail(f"{what}: fewer than 3 samples from {start:.6g} to {end:.6g} s")
