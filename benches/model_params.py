@@ -158,6 +158,8 @@ def write_params(path):
         vref = float(vref_text)
     except ValueError:
         raise decks.DeckError(f"SIGNOFF_VREF = '{vref_text}' is not a number") from None
+    if not (math.isfinite(vref) and vref > 0):
+        raise decks.DeckError(f"SIGNOFF_VREF = '{vref_text}' is not a positive number")
     folder = decks.run_all([
         decks.Deck("lin_tap.sp", "run_tap.sp", "lin_tap.dat"),
         decks.Deck("lin_buf.sp", "run_buf.sp", "lin_buf.dat"),
