@@ -65,13 +65,25 @@ def first_crossing(t, y, level, after, what):
     table.fail(f"{what}: VOUT never crosses {level:.6g} V after {after:.6g} s")
 
 
-def step_times(t, v, at, end, low_share, high_share, what):
+def code_step(at):
+    """The change of code at time `at` of the schedule."""
+    times = [when for when, _ in CODES]
+    i = times.index(at)
+    return CODES[i][1] - CODES[i - 1][1]
+
+
+def step_times(t, v, at, end, lsb, low_share, high_share, what):
     """Level before and after the step at `at`, and the times at which VOUT passes the two
     shares of the way between them."""
     before = mean_between(t, v, at - SETTLED, at, what)
     after = mean_between(t, v, end - SMALL_SETTLED, end, what)
-    if abs(after - before) <= 0:
-        table.fail(f"{what}: VOUT does not move")
+
+    # Ripple alone crosses the levels of a step that never came, so VOUT must move at least
+    # half of the code step, in its direction.
+    expected = lsb * code_step(at)
+    if not (after - before) / expected >= 0.5:
+        table.fail(f"{what}: VOUT moves {after - before:.6g} V where the code step calls for "
+                   f"{expected:.6g} V")
     t_low = first_crossing(t, v, before + low_share * (after - before), at, what)
     t_high = first_crossing(t, v, before + high_share * (after - before), at, what)
     if not t_high > t_low:
@@ -79,9 +91,9 @@ def step_times(t, v, at, end, low_share, high_share, what):
     return before, after, t_low, t_high
 
 
-def slew(t, v, at, end, what):
+def slew(t, v, at, end, lsb, what):
     """Slew rate over the middle of a large step: 30 % to 70 % of the way (V/s)."""
-    before, after, t30, t70 = step_times(t, v, at, end, 0.3, 0.7, what)
+    before, after, t30, t70 = step_times(t, v, at, end, lsb, 0.3, 0.7, what)
     return 0.4 * abs(after - before) / (t70 - t30)
 
 
@@ -95,13 +107,18 @@ def dynamics(path):
     values = {name: mean_between(t, i, *window, f"{path.name}: {name}")
               for name, window in WINDOWS.items()}
 
-    if not v[np.searchsorted(t, DOWN_AT) - 1] > v[np.searchsorted(t, UP_AT) - 1]:
-        table.fail(f"{path.name}: VOUT at code 192 is not above VOUT at code 64")
-    values["slew_down_v_per_s"] = slew(t, v, DOWN_AT, UP_AT, f"{path.name}: step down")
-    values["slew_up_v_per_s"] = slew(t, v, UP_AT, SMALL_AT, f"{path.name}: step up")
+    # LSB from VOUT settled at code 255
+    full = mean_between(t, v, *WINDOWS["idd_on_a"], f"{path.name}: code 255")
+    if not full > 0:
+        table.fail(f"{path.name}: VOUT at code 255 is {full:.6g} V, not above 0 V")
+    lsb = full / 255
+
+    values["slew_down_v_per_s"] = slew(t, v, DOWN_AT, UP_AT, lsb, f"{path.name}: step down")
+    values["slew_up_v_per_s"] = slew(t, v, UP_AT, SMALL_AT, lsb, f"{path.name}: step up")
 
     # A single pole rises from 10 % to 90 % in tau ln 9.
-    _, _, t10, t90 = step_times(t, v, SMALL_AT, OFF_AGAIN, 0.1, 0.9, f"{path.name}: small step")
+    _, _, t10, t90 = step_times(t, v, SMALL_AT, OFF_AGAIN, lsb, 0.1, 0.9,
+                                f"{path.name}: small step")
     values["ugf_hz"] = math.log(9.0) / (2.0 * math.pi * (t90 - t10))
 
     # The clamp's time constant: from the start of the OFF edge to 1/e of VOUT there.
