@@ -10,11 +10,12 @@ gate-driven PMOS pair carries the low inputs, a current switch hands its tail to
 driven at its wells, and a replica holds that pair's wells a fixed reverse bias above its
 sources. Targets: 1 LSB INL from 31 mV to 996 mV, under 9 uA, wake-up within 30 us.
 
-**State: every analog block and the sequencer built, the buffer core drawn; not yet signed
-off.** The whole DAC with its sequencer wakes and converts within 0.6 LSB at every corner, and
-every locked row that is built is met at typ, slow and fast, the 6 us settling stretch too.
-The real-number model, the sequencer's own benches and flow, and two planted faults are not
-built yet, and one project row is missed at slow; see the table and `signoff/pending`.
+**State: the whole specification is built; not yet signed off.** The whole DAC with its
+sequencer wakes and converts within 0.6 LSB at every corner, the real-number model matches the
+transistors within the model row, the sequencer passes its own benches and goes through the
+stock flow with no violation, and four planted faults are caught. One project row is missed at
+slow and one extraction gap stands in for a tool's limit; see the table and `signoff/pending`.
+The datasheet is `doc/datasheet.md`.
 
 ## Block diagram
 
@@ -36,12 +37,16 @@ built yet, and one project row is missed at slow; see the table and `signoff/pen
 
 Files: `spice/` (one block a file: `rdac.sp` typed out by `gen_rdac.py`, `buf_in.sp`,
 `buf_fold.sp`, `buf_out.sp`, `bias.sp`; parents `buffer.sp`, `nutrad_analog.sp`, `nutrad.sp`),
-`rtl/nutrad_seq.sv`, `layout/` (KLayout scripts of the drawn cells and the rule measure),
-`benches/` (plain ngspice decks), `post/` (measurement scripts), `signoff/` (configurations,
-locked limits, pending list) and `doc/`: the datasheet (`datasheet.md`, with the pins, the
-modes and the power-up rule), a design note for each block, the layout (`layout.md`), the
-measurement definitions (`measurements.md`), the design review (`design_review.rst`) and the
-failure notes (`failures.md`).
+`rtl/nutrad_seq.sv`, `model/` (the real-number model `nutrad_model.sv` and its code testbench),
+`layout/` (KLayout scripts of the drawn cells and the rule measure), `flow/` (the sequencer's
+stock-flow script, configuration and constraints), `benches/` (plain ngspice decks, the
+command benches and the sequencer's Icarus testbenches), `post/` (measurement scripts and the
+plot script), `signoff/` (configurations, locked limits, pending list), `tests/` (tests of the
+measurement scripts, the model's Icarus test and the planted faults) and `doc/`: the datasheet
+(`datasheet.md`), a design note for each block, the model (`model.md`), the sequencer and its
+flow (`seq.md`), the layout (`layout.md`), the plots (`plots.md`), the measurement definitions
+(`measurements.md`), the design review (`design_review.rst`) and the failure notes
+(`failures.md`).
 
 ## Drawn core
 
@@ -126,6 +131,11 @@ wake at typ, clock running) and 49 s for the linearity bench's string-and-tree s
     make          # builds the sequencer netlist and the drawn cells, runs the main job
     make test     # the test command: pytest, signoff run on every configuration, the pending list
 
+The tools come with the machine: ngspice, yosys (with read_slang), Icarus Verilog, OpenROAD
+with its flow scripts under `$FLOW_HOME` (platform ihp-sg13g2), KLayout, and the IHP SG13G2
+kit under `$PDK_ROOT`; `.ci/run` checks for each and installs the Python packages of
+`requirements.txt`.
+
 The main job runs the step bench at typical and prints VOUT at codes 64 and 192. `make test`
 runs the tests of the measurement scripts, then `signoff run` whole on every configuration in
 `signoff/`, then prints `signoff/pending`. It fails if pytest or any sign-off run fails, and
@@ -133,7 +143,9 @@ runs the tests of the measurement scripts, then `signoff run` whole on every con
 sign-off). The last line of each `signoff run` decides: **only SIGNOFF PASS is signed off**, and
 SIGNOFF OPEN means that every failure is on `signoff/pending`.
 
-Other targets: `make opt` (operating points of the buffer and bias into `doc/buffer_op.md`),
+Other targets: `make plots` (the datasheet's curves into `doc/*.png`, doc/plots.md), `make
+flow` and `make flow-png` (the sequencer through the stock flow into `build/flow`, and its
+picture), `make opt` (operating points of the buffer and bias into `doc/buffer_op.md`),
 `make rdac` and `make rdac-check` (the string netlist against its generator), `make clock` and
 `make clock-check` (the benches' digital sources against theirs), `make layout` (the drawn
 cells and the rule measure) and `make crossings` (the blocks' shortest benches at the

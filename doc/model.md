@@ -85,9 +85,9 @@ The command bench `model` (`benches/model.py`) compares the model with the trans
 
 1. `write_params` makes the parameter file in the run folder.
 2. The connected analog top (`benches/model_top.sp`) runs apart from the block runs, as
-   three transients side by side (codes 8 to 90, 91 to 172, 173 to 255). Each starts in
-   power-down, enables at 2 us, holds its first code until 60 us and then steps one code
-   every 2.5 us. VOUT at a code is the mean over the last 0.5 us of its hold, and the two
+   two transients side by side (codes 8 to 131 and 132 to 255). Each starts in power-down,
+   enables at 2 us, holds its first code until 30 us (60 us for the upper deck, which starts
+   inside the buffer's hand-over range) and then steps one code every 2.5 us. VOUT at a code is the mean over the last 0.5 us of its hold, and the two
    last 0.5 us windows must agree within 0.05 LSB.
 3. The model runs in Icarus (`model/tb_model_codes.sv`): a wake-up at code 255 from PD
    falling, every code from 8 to 255 held 5 us (20 us for the first), and the step from
@@ -99,9 +99,12 @@ Two problems of the bench were met at typ:
 - DC sweeps of the connected top did not converge. Whole-code steps failed at almost every
   code, quarter-code steps with the bits ramped between codes failed at 63 to 64, and fresh
   operating points failed at most codes other than 8. The transient is the fallback.
-- With the first code held 20 us after the enable, the first codes of the second and third
-  deck read up to 0.19 LSB off the model (code 173), from the slow tail of the wake-up. The
-  first hold is now 58 us.
+- With the first code held 20 us after the enable, the first codes of a deck that started at
+  code 91 or 173 read up to 0.19 LSB off the model (code 173), from the slow tail of the
+  wake-up. A deck that starts inside the buffer's hand-over range now holds its first code
+  60 us.
+- Three decks of 83 codes cost 1111 s of CPU at typ, and one deck from code 8 (first hold
+  30 us) 816 s, at 0.043 LSB. Two decks are the compromise between CPU and wall time in CI.
 
 The largest drift between the last two windows of a hold at typ is near code 192, the seven-bit
 carry inside the buffer's hand-over range.
@@ -117,7 +120,7 @@ carry inside the buffer's hand-over range.
 | wake_us | the model's wake-up at code 255, PD falling to READY with VOUT within 0.5 LSB (as the wake bench) | us |
 | iq_ua | the model's IDD in ON | uA |
 | ipd_na | the model's IDD in OFF | nA |
-| top_cpu_s | ngspice's analysis time of the three transistor decks, summed | s |
+| top_cpu_s | ngspice's analysis time of the transistor decks, summed | s |
 
 Because the parameters come from the string and the buffer apart, tree leakage or input
 loading of the tap that shows only in the connected top moves inl_err_lsb.
