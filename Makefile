@@ -17,13 +17,22 @@ dac: seq layout
 	        v64 * 1000, 64000 / 256, v192 * 1000, 192000 / 256 }' $(STEP_DAT)
 
 # TEST COMMAND
-# Every configuration runs even after a failure, so that one run shows all that is open.
+# pytest and every configuration run side by side, each into its own log under build/test, and
+# every one runs to its end even after a failure, so that one run shows all that is open. The
+# logs are printed once all have finished.
 test: seq layout
-	@status=0; \
-	$(PYTHON) -m pytest -q tests || status=1; \
+	@mkdir -p build/test; status=0; runs=""; \
+	$(PYTHON) -m pytest -q tests > build/test/pytest.log 2>&1 & pytest_pid=$$!; \
 	for c in signoff/*.toml; do \
 	  case $$c in *.limits.toml) continue;; esac; \
-	  $(SIGNOFF) run $$c || status=1; \
+	  name=$$(basename $$c .toml); \
+	  $(SIGNOFF) run $$c > build/test/$$name.log 2>&1 & runs="$$runs $$!:$$name"; \
+	done; \
+	wait $$pytest_pid || status=1; \
+	echo "---- pytest ----"; cat build/test/pytest.log; \
+	for run in $$runs; do \
+	  wait $${run%%:*} || status=1; \
+	  echo "---- signoff run signoff/$${run#*:}.toml ----"; cat build/test/$${run#*:}.log; \
 	done; \
 	echo "---- signoff/pending ----"; \
 	cat signoff/pending; \

@@ -10,12 +10,15 @@ import model_params
 
 PARAMS = "nutrad_model.params"
 
-# Two decks side by side, each from power-down: its first code until its first hold ends (us),
-# then one code more every HOLD_US. The wake-up leaves a slow tail inside the buffer's hand-over
-# range: held 20 us there, a deck's first codes read up to 0.19 LSB off the model, so the upper
-# deck holds its first code 60 us. Three decks took 1111 s of CPU at typ, one deck 816 s.
-PARTS = [(8, 131, 30), (132, 255, 60)]
-HOLD_US = 2.5
+# Three decks side by side with the parameter decks, each from power-down: its first code
+# until its first hold ends (us), then the next codes. The wake-up leaves a slow tail: held
+# 20 us, a deck's first codes read up to 0.19 LSB off the model (code 173), so a deck that does
+# not start at code 8 holds its first code 60 us. A code is held HOLD_US, and CARRY_HOLD_US where
+# six or more bits change (a multiple of 32): with 2 us everywhere, code 128 still moved
+# 0.082 LSB between its last two windows and every other code under 0.04 LSB. The transistor
+# side sets the bench's time in CI (three decks of 2.5 us holds took 1111 s of CPU at typ).
+PARTS = [(8, 90, 30), (91, 172, 60), (173, 255, 60)]
+HOLD_US, CARRY_HOLD_US = 2.0, 4.0
 
 SOURCES = ["model/tb_model_codes.sv", "model/nutrad_model.sv", "rtl/nutrad_seq.sv"]
 RECORDS = ["model_codes.dat", "model_wake.dat", "model_step.dat"]
@@ -24,9 +27,11 @@ RECORDS = ["model_codes.dat", "model_wake.dat", "model_step.dat"]
 def top_decks():
     made = []
     for part, (first, last, first_us) in enumerate(PARTS, start=1):
-        schedule = [(0, first)] + [((first_us + HOLD_US * (code - first - 1)) * 1e-6, code)
-                                   for code in range(first + 1, last + 1)]
-        stop = (first_us + HOLD_US * (last - first)) * 1e-6
+        schedule, start = [(0, first)], first_us
+        for code in range(first + 1, last + 1):
+            schedule.append((start * 1e-6, code))
+            start += CARRY_HOLD_US if code % 32 == 0 else HOLD_US
+        stop = start * 1e-6
         made.append(decks.Deck("model_top.sp", f"run_top_{part}.sp", f"model_top_{part}.dat",
                                [f".csparam part = {part}", f".csparam tstop = {stop:.9g}",
                                 *gen_edges.code_sources(schedule)]))
@@ -63,8 +68,7 @@ def run_model(folder):
 
 def body():
     folder, _, _ = decks.environment()
-    model_params.write_params(folder / PARAMS)
-    decks.run_all(top_decks())
+    model_params.write_params(folder / PARAMS, together=top_decks())
     run_model(folder)
     decks.post("model", str(folder))
 

@@ -32,7 +32,9 @@ rl vout 0 1meg
 .control
 save vout i(vdd) i(vref)
 option gminsteps=0
-tran 20n 50u 0 20n
+* Steps of at most 100 ns, as in model_top.sp: against 20 ns every parameter moved by under 1 %
+* at typ (UGF 623 against 620 kHz), with a fifth of the forced time points.
+tran 20n 50u 0 100n
 let itot = -(i(vdd) + i(vref))
 set wr_singlescale
 set wr_vecnames

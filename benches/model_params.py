@@ -168,8 +168,9 @@ def parameter_text(vref, values, tap_rows, buffer_rows, corner):
     return "\n".join(lines) + "\n"
 
 
-def write_params(path):
-    """Run the block decks in $SIGNOFF_DIR and write the model's parameter file at path."""
+def write_params(path, together=()):
+    """Run the block decks in $SIGNOFF_DIR, with any decks given in together side by side, and
+    write the model's parameter file at path."""
     vref_text = os.environ.get("SIGNOFF_VREF", "")
     try:
         vref = float(vref_text)
@@ -181,6 +182,7 @@ def write_params(path):
         decks.Deck("lin_tap.sp", "run_tap.sp", "lin_tap.dat"),
         decks.Deck("lin_buf.sp", "run_buf.sp", "lin_buf.dat"),
         decks.Deck("model_dyn.sp", "run_dyn.sp", "model_dyn.dat", dynamics_sources()),
+        *together,
     ])
     try:
         text = parameter_text(vref, dynamics(folder / "model_dyn.dat"), taps(folder / "lin_tap.dat"),

@@ -137,8 +137,9 @@ kit under `$PDK_ROOT`; `.ci/run` checks for each and installs the Python package
 `requirements.txt`.
 
 The main job runs the step bench at typical and prints VOUT at codes 64 and 192. `make test`
-runs the tests of the measurement scripts, then `signoff run` whole on every configuration in
-`signoff/`, then prints `signoff/pending`. It fails if pytest or any sign-off run fails, and
+runs pytest (the measurement scripts and the model) and `signoff run` whole on every
+configuration in `signoff/` side by side, prints their logs (kept in `build/test/`), then prints
+`signoff/pending`. It fails if pytest or any sign-off run fails, and
 `.ci/run` calls it after installing what it needs. `signoff` is a required tool (the project's
 sign-off). The last line of each `signoff run` decides: **only SIGNOFF PASS is signed off**, and
 SIGNOFF OPEN means that every failure is on `signoff/pending`.

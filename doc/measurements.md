@@ -39,7 +39,8 @@ v(dstep) through half of its swing.
 
 ## wake (post/wake.py)
 
-The command bench writes one `wake_<code>.dat` a code (time, v(vout), v(ready), v(pd)). PD must
+The command bench writes one `wake_<code>.dat` a code (time, v(vout), v(ready), v(pd), and the
+supply currents i(vdd), i(vref), i(vdvdd) for the datasheet's current plot, which no figure uses). PD must
 fall exactly once, at t_pd, and READY's first rise after it is t_rdy. READY's high must reach half
 of PD's.
 
@@ -192,6 +193,35 @@ between clock edges. Times are taken at the 50 % crossings of DVDD.
 | ready_us | PD fall to READY rise | us |
 | off_ns | PD rise to the last of EN fall, CLAMP rise and READY fall | ns |
 | idd_na | mean DVDD current over 5 whole clock periods in ON, from one period after READY rises | nA |
+
+## model (post/model.py)
+
+The figures of the model bench, the real-number model against the connected analog top, are
+defined in doc/model.md (Model bench). model.inl_err_lsb is the largest code-by-code difference
+of the two endpoint INLs over codes 8 to 255.
+
+## seq (post/seq.py)
+
+The command bench runs two Icarus testbenches and reads their logs (doc/seq.md, Verification).
+
+| figure | definition | unit |
+|---|---|---|
+| failures | failed checks of benches/seq_check.sv | checks |
+| checks | checks it made | checks |
+| unknown_outputs | output bits of the RTL and the gate netlist that were X or Z at any time after PD first rose (benches/seq_reset.sv) | bits |
+
+A log without its done line or a count, a count given twice, no check made, or a reset test
+with no unknown output that did not run its three wake-ups in each netlist fails the bench.
+
+## flow (flow/figures.py)
+
+The stock flow's figures (doc/seq.md, Stock flow): setup_slack_ns and hold_slack_ns, the worst
+over the slow and fast Liberty corners timed one at a time on the routed block, and
+route_violations, left by detailed routing.
+
+## noise
+
+The noise deck's figures are a `.noise` estimate at code 128 (doc/plots.md, Noise estimate).
 
 ## opt (post/op_table.py)
 

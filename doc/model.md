@@ -85,16 +85,17 @@ The command bench `model` (`benches/model.py`) compares the model with the trans
 
 1. `write_params` makes the parameter file in the run folder.
 2. The connected analog top (`benches/model_top.sp`) runs apart from the block runs, as
-   two transients side by side (codes 8 to 131 and 132 to 255). Each starts in power-down,
-   enables at 2 us, holds its first code until 30 us (60 us for the upper deck, which starts
-   inside the buffer's hand-over range) and then steps one code every 2.5 us. VOUT at a code is the mean over the last 0.5 us of its hold, and the two
-   last 0.5 us windows must agree within 0.05 LSB.
+   three transients (codes 8 to 90, 91 to 172 and 173 to 255) side by side with the parameter
+   decks. Each starts in power-down, enables at 2 us, holds its first code until 30 us (60 us
+   for the decks that start higher) and then steps one code every 2 us, or 4 us where six or
+   more bits change (codes 32, 64, ... 224). VOUT at a code is the mean over the last 0.5 us
+   of its hold, and the two last 0.5 us windows must agree within 0.05 LSB.
 3. The model runs in Icarus (`model/tb_model_codes.sv`): a wake-up at code 255 from PD
    falling, every code from 8 to 255 held 5 us (20 us for the first), and the step from
    64 to 192.
 4. `post/model.py` prints the figures.
 
-Two problems of the bench were met at typ:
+Three problems of the bench were met at typ:
 
 - DC sweeps of the connected top did not converge. Whole-code steps failed at almost every
   code, quarter-code steps with the bits ramped between codes failed at 63 to 64, and fresh
@@ -103,11 +104,11 @@ Two problems of the bench were met at typ:
   code 91 or 173 read up to 0.19 LSB off the model (code 173), from the slow tail of the
   wake-up. A deck that starts inside the buffer's hand-over range now holds its first code
   60 us.
-- Three decks of 83 codes cost 1111 s of CPU at typ, and one deck from code 8 (first hold
-  30 us) 816 s, at 0.043 LSB. Two decks are the compromise between CPU and wall time in CI.
+- The transistor side sets the bench's time in CI. Three decks holding every code 2.5 us
+  took 1111 s of CPU at typ, one deck from code 8 816 s (0.043 LSB). With 2 us everywhere,
+  code 128 (all eight bits change) moved 0.082 LSB between its last two windows and every other
+  code under 0.04 LSB, hence the longer hold at the large carries.
 
-The largest drift between the last two windows of a hold at typ is near code 192, the seven-bit
-carry inside the buffer's hand-over range.
 
 | figure | definition | unit |
 |---|---|---|
