@@ -73,7 +73,10 @@ run.
      - The model bench runs the whole analog top on transistors, apart from the block runs that
        fill the model's tables, and compares code by code.
      - model row; the model-moving circuit fault
-     - Open: the model and its bench are not built.
+     - Met. The model bench steps the connected top through every code in transients of its
+       own and compares with the model built from the string alone and the buffer alone:
+       model_inl 0.040 LSB at typ (CI run of commit e98445f). The fault tree_levels_reversed moves the
+       model's tap table and is caught by step_start.
    * - DR8. The current at code 255 was over 9 uA once the replica and the 1 MOhm load were
        counted.
      - high

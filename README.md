@@ -67,11 +67,12 @@ Areas from the CI run below; the well figures from the drawn wells of the same l
 
 ## Results
 
-Every figure is from `.ci/run` on a clean clone of commit bdce3b1 on 2026-12-25 (`signoff run`
+Every figure is from `.ci/run` on a clean clone of commit e98445f on 2026-12-25 (`signoff run`
 whole, its spec/values.csv), with buf_in and buf_out extracted and the other blocks as
-schematics (signoff labels such rows "on the schematic"). None comes from the model, which is
-not built. DNL and offset are over 30 fixed-seed mismatch samples at typ. `.ci/run` on a clean
-clone of commit 1c4d956 (comments and docs changed since) gave the same figures in 25.3 min.
+schematics (signoff labels such rows "on the schematic"); the model's row compares the model
+with those transistors. DNL and offset are over 30 fixed-seed mismatch samples at typ. The
+circuits are those of commit bdce3b1, whose CI run gave the same figure in every row that both
+runs have. The full table, with every project row, is in doc/datasheet.md.
 
 | row | limit | typ | slow | fast | bench | status |
 |---|---|---|---|---|---|---|
@@ -86,7 +87,11 @@ clone of commit 1c4d956 (comments and docs changed since) gave the same figures 
 | ipd (nA) | <= 100 | | | 61.1 | ipd | met |
 | func_typ (LSB) | <= 1 | 0.142 | | | func | met |
 | func (LSB) | <= 1 | 0.142 | 0.273 | 0.568 | func | met |
-| model_inl, seq_*, flow_* | | | | | | not built, pending |
+| model_inl (LSB) | <= 0.3 | 0.040 | | | model | met |
+| seq_bench (failed checks) | 0 | 0 of 2079 | | | seq | met |
+| seq_reset (unknown bits) | 0 | 0 | | | seq | met |
+| flow_setup, flow_hold (ns) | >= 0 | 98.6, 0.196 | | | flow | met |
+| flow_drc (violations) | 0 | 0 | | | flow | met |
 | handover_vbs (mV, project) | >= 0 | 79.6 | 47.6 | 122.7 | handover | met |
 | wake_ready_err (LSB, project) | <= 0.5 | 0.164 | 0.006 | 0.019 | wake | met |
 | step_ho_settle (us, project) | <= 15 | 2.89 | 3.16 | 3.22 | step_ho | met |
@@ -94,37 +99,48 @@ clone of commit 1c4d956 (comments and docs changed since) gave the same figures 
 | lincheck_top (LSB, project) | <= 0.05 | 0.026 | 0.260 | 0.021 | lincheck | missed at slow, pending |
 | seq_ready (us, project, gate netlist) | 27 to 28 | 27.50 | 27.50 | 27.50 | seqcheck | met (seq_enable, seq_clamp, seq_off met too) |
 
+The flow's slack is the worst over its own slow and fast Liberty corners with a 5 % derate.
+Four planted faults are caught in that run: swap_level_shifter (handover_vbs, -71.8 mV),
+tree_levels_reversed (step_start, 3.0 mV), one_flop_synchroniser (seq_bench, 39 failed checks)
+and, in signoff/buf_out.toml, sink_tie_strip (the LU.b measure of `make layout`).
+
 Wake overshoot (stretch, project): 1.34, 3.59 and 0.45 LSB (typ, slow, fast). At typ and slow
 the worst is at the code where the hand-over starts (178 and 130), from the slow tail that also
 sets lincheck_top at slow (doc/failures.md, with three attempts at it); code 8 overshoots by
 0.99, 1.28 and 0.45 LSB, and code 255 by under 0.001 LSB. Below the hand-over pair 2's wells
-are forward biased by up to 152, 196 and 109 mV (typ, slow, fast), a junction current of 2.4 pA, 0.02 pA and 235 pA for a lone
-pair-2 device at that bias (handover bench). The buffer's and bias's operating points at
-typical are in doc/buffer_op.md (`make opt`). The blocks' shortest benches at the
-specification's crossings meet their rows at every crossing (doc/crossings.md).
+are forward biased by up to 152, 196 and 109 mV (typ, slow, fast), a junction current of 2.4 pA,
+0.02 pA and 235 pA for a lone pair-2 device at that bias (handover bench). The buffer's and
+bias's operating points at typical are in doc/buffer_op.md (`make opt`). The blocks' shortest
+benches at the specification's crossings meet their rows at every crossing (doc/crossings.md).
 
-`.ci/run` took 25.6 min on 8 cores (1535 s, nothing else running); `signoff run
-signoff/nutrad.toml` took 24.4 min of it. Time per run of each bench in that run, as wall time
-from its deck to its last output while up to eight benches shared the eight cores (a wake run
-is three ngspice side by side, one a code):
+`.ci/run` took 30.4 min on 8 cores (1822 s, nothing else running), against an aim of 30 min
+(`ci_time` in `signoff/pending`); `signoff run signoff/nutrad.toml` took 30.3 min of it, its
+faults 62 s. Time per run of each bench in that run, as wall time from its deck to its last
+output while the benches shared the eight cores (a wake run is three ngspice side by side, one
+a code; a model run up to six):
 
 | bench | runs | each | sum |
 |---|---|---|---|
-| func | 3 | 893 to 955 s | 2800 s |
-| wake | 3 | 856 to 903 s | 2654 s |
-| linearity | 33 | 50 to 94 s | 2138 s |
-| iq | 1 | 929 s | 929 s |
-| ipd | 1 | 908 s | 908 s |
-| seqcheck | 3 | 240 to 266 s | 766 s |
-| lincheck | 3 | 192 to 224 s | 636 s |
-| loop | 3 | 17 to 199 s | 237 s |
-| offset | 30 | 6 to 8 s | 195 s |
-| step_ho | 3 | 28 to 36 s | 93 s |
-| step | 3 | 25 to 28 s | 80 s |
-| handover | 3 | 3 to 9 s | 19 s |
+| func | 3 | 1016 to 1095 s | 3161 s |
+| wake | 3 | 972 to 1012 s | 2990 s |
+| linearity | 33 | 54 to 110 s | 2385 s |
+| iq | 1 | 1057 s | 1057 s |
+| ipd | 1 | 1055 s | 1055 s |
+| seqcheck | 3 | 278 to 304 s | 872 s |
+| lincheck | 3 | 246 to 268 s | 770 s |
+| model | 1 | 448 s | 448 s |
+| loop | 3 | 17 to 211 s | 247 s |
+| offset | 30 | 6 to 8 s | 197 s |
+| flow | 1 | 144 s | 144 s |
+| step_ho | 3 | 32 to 38 s | 103 s |
+| seq | 1 | 102 s | 102 s |
+| step | 3 | 25 to 36 s | 87 s |
+| handover | 3 | 5 to 15 s | 29 s |
 
 Alone, one ngspice thread takes about 2.4 min for the first 10 us of a macro transient (the
-wake at typ, clock running) and 49 s for the linearity bench's string-and-tree sweep at typ.
+wake at typ, clock running) and 46 s for the string-and-tree sweep at typ (5305 Newton
+iterations for 248 codes, 92 % of it in loading the devices). The model bench's transistor
+decks took 918 s of CPU alone at typ and 1288 s in the CI run.
 
 ## Set-up
 

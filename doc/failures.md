@@ -130,6 +130,17 @@ Each: symptom, cause, fix. Runs on the schematic, `signoff sim` at one corner.
   draws no DC current, and benches/lincheck.sp holds the composition to the connected top at
   five codes (project row lincheck_top: 0.00014 LSB at typ).
 
+- **CI over 30 min with the model, sequencer and flow benches.** Symptom: `.ci/run` on a clean
+  clone of commit 7500108 passed in 34.5 min. Cause: signoff starts benches in the order of the
+  rows, so the model bench (after the locked function rows) started at 20.6 min of the
+  nutrad run and ran alone at its end for 4 min (parameter decks, then two transistor decks of
+  7 min), and pytest with the small configurations ran 2 min before it. Fix: `make test` runs
+  pytest and every configuration side by side, the model bench runs its transistor decks beside
+  its parameter decks in three parts with shorter holds, and the dynamics deck takes steps of
+  100 ns instead of 20 ns. The CI run of commit e98445f then took 30.4 min, still over the aim:
+  the benches now fill the eight cores to the end, so what is left is CPU time (pending
+  `ci_time`).
+
 ## Sequencer
 - **Gate netlist alone stops at clock edges.** Symptom: benches/seqcheck.sp stopped with
   "timestep too small" at random clock edges (NaN solution). With trtol = 1 it completed in

@@ -140,36 +140,37 @@ loading of the tap that shows only in the connected top moves inl_err_lsb.
 
 ## Results
 
-Every figure below is from one run, `signoff sim signoff/nutrad.toml model --corner typ --out
-build/model_typ`, on the tree of the commit that adds these results, with buf_in and buf_out
-extracted and rdac, bias and buf_fold as schematics (signoff's default). The transistor side
-and the parameter decks are that netlist. The model's figures are the model's, run from the
-file those decks wrote. The run took 8.2 min of wall time with at most three ngspice
-processes at once (the parameter decks 1.8 min, the three transistor decks 5.5 min side by
-side).
+Every figure below is from the model bench in the CI run of commit e98445f (`.ci/run` on a
+clean clone, `signoff run signoff/nutrad.toml`), at typ, with buf_in and buf_out extracted and
+rdac, bias and buf_fold as schematics. The transistor side and the parameter decks are that
+netlist; the model's figures are the model's, run from the file those decks wrote. The bench
+took 448 s of wall time there, beside the other benches.
 
 | figure | value | from |
 |---|---|---|
-| inl_err_lsb (row model_inl, at most 0.3) | 0.052 LSB at code 75 | model against transistors |
+| inl_err_lsb (row model_inl, at most 0.3) | 0.040 LSB at code 75 | model against transistors |
 | inl_lsb, dnl_lsb | 0.147, 0.021 LSB | model |
-| top_inl_lsb, top_dnl_lsb | 0.116, 0.043 LSB | connected top, transient holds |
-| offset_err_mv | 0.33 mV | model less transistors at code 8 |
+| top_inl_lsb, top_dnl_lsb | 0.149, 0.039 LSB | connected top, transient holds |
+| offset_err_mv | 0.27 mV | model less transistors at code 8 |
 | settle_us | 3.14 us | model |
 | wake_us | 27.5 us | model (READY sets it) |
 | iq_ua | 7.90 uA | model (the file's ON current at code 255) |
 | ipd_na | 2.88 nA | model (the file's OFF current) |
-| top_cpu_s | 1111 s | ngspice's analysis time of the three transistor decks |
+| top_cpu_s | 1288 s | ngspice's analysis time of the three transistor decks (918 s in a `signoff sim` run at typ with nothing else running) |
 
 The parameter file of that run:
 
 | key | value |
 |---|---|
-| slew_up_v_per_s | 0.195 V/us |
-| slew_down_v_per_s | 0.276 V/us |
-| ugf_hz | 620 kHz |
+| slew_up_v_per_s | 0.194 V/us |
+| slew_down_v_per_s | 0.274 V/us |
+| ugf_hz | 623 kHz |
 | tau_clamp_s | 0.41 us |
 | idd_off_a, idd_bias_a | 2.88 nA, 4.72 uA |
 | idd_settle_a, idd_on_a | 7.85 uA, 7.90 uA |
 
 The model settles faster than the transistors (the step bench reads 5.41 us at typ), because
-the slow tail is not in it. Only typ was run; slow and fast were not.
+the slow tail is not in it. The OFF current, 2.88 nA, is the mean over 0.5 to 2 us of the
+dynamics deck, where the wake record at typ reads 0.6 nA over its own OFF time; we have not
+traced the difference, and the ipd bench's figure at fast is the one the datasheet gives. Only
+typ was run; slow and fast were not.
