@@ -1,6 +1,7 @@
 """Deck composition and ngspice runs for the command benches."""
 
 import os
+import shutil
 import subprocess
 import sys
 from dataclasses import dataclass, field
@@ -62,6 +63,16 @@ def run_all(decks):
     if problems:
         raise DeckError("; ".join(problems))
     return folder
+
+
+def run_tool(command, folder, log, append=False):
+    """Run a tool in folder with its output in log; raise DeckError if it is missing or fails."""
+    if shutil.which(command[0]) is None:
+        raise DeckError(f"{command[0]} is not on PATH")
+    with open(folder / log, "a" if append else "w") as out:
+        code = subprocess.run(command, cwd=folder, stdout=out, stderr=subprocess.STDOUT).returncode
+    if code != 0:
+        raise DeckError(f"{command[0]} exited with {code} (see {log})")
 
 
 def post(script, *arguments):

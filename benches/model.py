@@ -2,7 +2,6 @@
 """Command bench model: the real-number model against the connected analog top."""
 
 import os
-import subprocess
 
 import decks
 import gen_edges
@@ -46,21 +45,14 @@ def setting(name):
         raise decks.DeckError(f"{name} = '{text}' is not a number") from None
 
 
-def run(command, folder, log):
-    with open(folder / log, "w") as out:
-        done = subprocess.run(command, cwd=folder, stdout=out, stderr=subprocess.STDOUT)
-    if done.returncode != 0:
-        raise decks.DeckError(f"{command[0]} exited with {done.returncode} (see {log})")
-
-
 def run_model(folder):
     """Compile the model with its testbench and run it in the run folder."""
     for record in RECORDS:
         (folder / record).unlink(missing_ok=True)
-    run(["iverilog", "-g2012", "-s", "tb_model_codes", "-o", "tb_model_codes.vvp",
-         *[str(decks.ROOT / source) for source in SOURCES]], folder, "iverilog.log")
-    run(["vvp", "-n", "tb_model_codes.vvp", f"+vref={setting('SIGNOFF_VREF'):.9g}",
-         f"+fclk={setting('SIGNOFF_FCLK'):.9g}"], folder, "vvp.log")
+    decks.run_tool(["iverilog", "-g2012", "-s", "tb_model_codes", "-o", "tb_model_codes.vvp",
+                    *[str(decks.ROOT / source) for source in SOURCES]], folder, "iverilog.log")
+    decks.run_tool(["vvp", "-n", "tb_model_codes.vvp", f"+vref={setting('SIGNOFF_VREF'):.9g}",
+                    f"+fclk={setting('SIGNOFF_FCLK'):.9g}"], folder, "vvp.log")
     for record in RECORDS:
         if not (folder / record).is_file():
             raise decks.DeckError(f"the model's testbench wrote no {record} (see vvp.log)")

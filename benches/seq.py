@@ -2,8 +2,6 @@
 """Command bench seq: the sequencer's self-checking bench around the model, and its reset test."""
 
 import os
-import shutil
-import subprocess
 from pathlib import Path
 
 import decks
@@ -27,21 +25,13 @@ def kit_cells():
 
 def icarus(folder, name, sources, defines=()):
     """Compile and run one testbench; its output goes to NAME.log."""
-    for tool in ("iverilog", "vvp"):
-        if shutil.which(tool) is None:
-            raise decks.DeckError(f"{tool} is not on PATH")
     for path in sources:
         if not Path(path).is_file():
             raise decks.DeckError(f"{path} is missing (make seq builds the gate netlist)")
-    log = folder / f"{name}.log"
-    with open(log, "w") as out:
-        command = ["iverilog", "-g2012", "-o", f"{name}.vvp"]
-        command += [f"-D{define}" for define in defines] + [str(path) for path in sources]
-        if subprocess.run(command, cwd=folder, stdout=out, stderr=subprocess.STDOUT).returncode:
-            raise decks.DeckError(f"iverilog failed on {name} (see {log.name})")
-        if subprocess.run(["vvp", "-n", f"{name}.vvp"], cwd=folder, stdout=out,
-                          stderr=subprocess.STDOUT).returncode:
-            raise decks.DeckError(f"vvp failed on {name} (see {log.name})")
+    command = ["iverilog", "-g2012", "-o", f"{name}.vvp"]
+    command += [f"-D{define}" for define in defines] + [str(path) for path in sources]
+    decks.run_tool(command, folder, f"{name}.log")
+    decks.run_tool(["vvp", "-n", f"{name}.vvp"], folder, f"{name}.log", append=True)
 
 
 def body():

@@ -5,6 +5,7 @@ import re
 import numpy as np
 
 import linearity
+import step
 import table
 import wake
 
@@ -84,16 +85,8 @@ def inl_difference(model_inl, top_inl, codes):
 
 
 def settle(path, lsb):
-    """Settling to 0.5 LSB after the code step, as the step bench defines it (us)."""
-    data = table.read_table(path)
-    t, vout, dstep = data.column("time"), data.column("v(vout)"), data.column("v(dstep)")
-    table.need_increasing(t, f"{path.name}: time")
-    cross = table.crossings(t, dstep, 0.5 * (float(np.min(dstep)) + float(np.max(dstep))))
-    if len(cross) != 1:
-        table.fail(f"{path.name}: v(dstep) crosses half of its swing {len(cross)} times (once expected)")
-    t0 = cross[0][0]
-    final = table.settled_final(t, vout, lsb, path.name)
-    return (table.last_exit(t, vout, t0, final, 0.5 * lsb, path.name) - t0) * 1e6
+    """Settling to 0.5 LSB after the code step, as the step bench measures it (us)."""
+    return dict(step.figures(path, lsb))["settle_us"]
 
 
 def currents(path):

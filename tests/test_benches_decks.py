@@ -1,4 +1,4 @@
-"""benches/decks.py's reading of a post script's figures, with stand-in post scripts."""
+"""benches/decks.py: reading a post script's figures, and running a tool into its log."""
 
 import sys
 from pathlib import Path
@@ -42,3 +42,22 @@ def test_failing_post_script_fails(fake_root):
 def test_missing_post_script_fails(fake_root):
     with pytest.raises(decks.DeckError):
         decks.post("absent")
+
+
+def test_tool_output_goes_to_its_log(tmp_path):
+    python = sys.executable
+    decks.run_tool([python, "-c", "print('first')"], tmp_path, "tool.log")
+    decks.run_tool([python, "-c", "print('second')"], tmp_path, "tool.log", append=True)
+    assert (tmp_path / "tool.log").read_text().split() == ["first", "second"]
+    decks.run_tool([python, "-c", "print('third')"], tmp_path, "tool.log")
+    assert (tmp_path / "tool.log").read_text().split() == ["third"]
+
+
+def test_failing_tool_raises(tmp_path):
+    with pytest.raises(decks.DeckError, match="exited with 3"):
+        decks.run_tool([sys.executable, "-c", "raise SystemExit(3)"], tmp_path, "tool.log")
+
+
+def test_missing_tool_raises(tmp_path):
+    with pytest.raises(decks.DeckError, match="not on PATH"):
+        decks.run_tool(["nutrad-no-such-tool"], tmp_path, "tool.log")
