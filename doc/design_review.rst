@@ -75,7 +75,7 @@ run.
      - model row; the model-moving circuit fault
      - Met. The model bench steps the connected top through every code in transients of its
        own and compares with the model built from the string alone and the buffer alone:
-       model_inl 0.040 LSB at typ (CI run of commit e98445f). The fault tree_levels_reversed moves the
+       model_inl 0.040 LSB at typ (CI runs of commits e98445f and f6a5466). The fault tree_levels_reversed moves the
        model's tap table and is caught by step_start.
    * - DR8. The current at code 255 was over 9 uA once the replica and the 1 MOhm load were
        counted.

@@ -67,12 +67,13 @@ Areas from the CI run below; the well figures from the drawn wells of the same l
 
 ## Results
 
-Every figure is from `.ci/run` on a clean clone of commit e98445f on 2026-12-25 (`signoff run`
-whole, its spec/values.csv), with buf_in and buf_out extracted and the other blocks as
-schematics (signoff labels such rows "on the schematic"); the model's row compares the model
-with those transistors. DNL and offset are over 30 fixed-seed mismatch samples at typ. The
-circuits are those of commit bdce3b1, whose CI run gave the same figure in every row that both
-runs have. The full table, with every project row, is in doc/datasheet.md.
+Every figure is from `.ci/run` on a clean clone of commit f6a5466 on 2026-12-25 (`signoff run`
+whole, its spec/values.csv, with the locked limits compared), with buf_in and buf_out extracted
+and the other blocks as schematics (signoff labels such rows "on the schematic"); the model's
+row compares the model with those transistors. DNL and offset are over 30 fixed-seed mismatch
+samples at typ. The CI run of commit e98445f gave the same figures, and so did that of commit
+bdce3b1 (same circuits) in every row that both runs have. The full table, with every project
+row, is in doc/datasheet.md.
 
 | row | limit | typ | slow | fast | bench | status |
 |---|---|---|---|---|---|---|
@@ -113,34 +114,35 @@ are forward biased by up to 152, 196 and 109 mV (typ, slow, fast), a junction cu
 bias's operating points at typical are in doc/buffer_op.md (`make opt`). The blocks' shortest
 benches at the specification's crossings meet their rows at every crossing (doc/crossings.md).
 
-`.ci/run` took 30.4 min on 8 cores (1822 s, nothing else running), against an aim of 30 min
-(`ci_time` in `signoff/pending`); `signoff run signoff/nutrad.toml` took 30.3 min of it, its
-faults 62 s. Time per run of each bench in that run, as wall time from its deck to its last
-output while the benches shared the eight cores (a wake run is three ngspice side by side, one
-a code; a model run up to six):
+`.ci/run` took 29.6 min on 8 cores (1776 s, nothing else running), against an aim of 30 min;
+the run of commit e98445f, with the same benches, took 30.4 min, so the margin is within the
+spread between runs. `signoff run
+signoff/nutrad.toml` took 29.5 min of it, its faults 58 s. Time per run of each bench in that
+run, as wall time from its deck to its last output while the benches shared the eight cores (a
+wake run is three ngspice side by side, one a code; a model run up to six):
 
 | bench | runs | each | sum |
 |---|---|---|---|
-| func | 3 | 1016 to 1095 s | 3161 s |
-| wake | 3 | 972 to 1012 s | 2990 s |
-| linearity | 33 | 54 to 110 s | 2385 s |
-| iq | 1 | 1057 s | 1057 s |
-| ipd | 1 | 1055 s | 1055 s |
-| seqcheck | 3 | 278 to 304 s | 872 s |
-| lincheck | 3 | 246 to 268 s | 770 s |
-| model | 1 | 448 s | 448 s |
-| loop | 3 | 17 to 211 s | 247 s |
-| offset | 30 | 6 to 8 s | 197 s |
-| flow | 1 | 144 s | 144 s |
-| step_ho | 3 | 32 to 38 s | 103 s |
-| seq | 1 | 102 s | 102 s |
-| step | 3 | 25 to 36 s | 87 s |
-| handover | 3 | 5 to 15 s | 29 s |
+| func | 3 | 1012 to 1066 s | 3109 s |
+| wake | 3 | 893 to 994 s | 2862 s |
+| linearity | 33 | 53 to 125 s | 2353 s |
+| iq | 1 | 1074 s | 1074 s |
+| ipd | 1 | 1036 s | 1036 s |
+| seqcheck | 3 | 294 to 314 s | 912 s |
+| lincheck | 3 | 247 to 286 s | 806 s |
+| model | 1 | 487 s | 487 s |
+| loop | 3 | 17 to 208 s | 243 s |
+| offset | 30 | 5 to 7 s | 182 s |
+| flow | 1 | 148 s | 148 s |
+| step_ho | 3 | 34 to 44 s | 115 s |
+| seq | 1 | 101 s | 101 s |
+| step | 3 | 24 to 36 s | 84 s |
+| handover | 3 | 3 to 10 s | 20 s |
 
 Alone, one ngspice thread takes about 2.4 min for the first 10 us of a macro transient (the
 wake at typ, clock running) and 46 s for the string-and-tree sweep at typ (5305 Newton
 iterations for 248 codes, 92 % of it in loading the devices). The model bench's transistor
-decks took 918 s of CPU alone at typ and 1288 s in the CI run.
+decks took 894 to 918 s of CPU alone at typ and 1406 s in the CI run.
 
 ## Set-up
 

@@ -11,7 +11,7 @@ PMIC from a bench-supplied 1.0 V.
 Every figure below names its run and says whether it comes from transistors (buf_in and buf_out
 from their extracted layouts with capacitance, the string, tree, fold and bias as schematics,
 the sequencer as its gate netlist) or from the real-number model. "The CI run" is `.ci/run` on a
-clean clone of commit e98445f on 2026-12-25 (`signoff run` on every configuration). Corners:
+clean clone of commit f6a5466 on 2026-12-25 (`signoff run` on every configuration). Corners:
 typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -20 C, resistors and capacitors wcs) and fast (ff,
 1.32 V, 85 C, bcs), each with VREF = 1.0 V, IBIAS = 200 nA and a 1 MHz clock. The load is 5 pF
 and 1 MOhm throughout, and nothing is trimmed.

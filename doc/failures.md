@@ -137,9 +137,9 @@ Each: symptom, cause, fix. Runs on the schematic, `signoff sim` at one corner.
   7 min), and pytest with the small configurations ran 2 min before it. Fix: `make test` runs
   pytest and every configuration side by side, the model bench runs its transistor decks beside
   its parameter decks in three parts with shorter holds, and the dynamics deck takes steps of
-  100 ns instead of 20 ns. The CI run of commit e98445f then took 30.4 min, still over the aim:
-  the benches now fill the eight cores to the end, so what is left is CPU time (pending
-  `ci_time`).
+  100 ns instead of 20 ns. The CI runs of commits e98445f and f6a5466 then took 30.4 and
+  29.6 min. The benches now fill the eight cores to the end, so what is left is CPU time, and
+  the margin under 30 min is within the spread between runs.
 
 ## Sequencer
 - **Gate netlist alone stops at clock edges.** Symptom: benches/seqcheck.sp stopped with

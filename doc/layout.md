@@ -78,7 +78,8 @@ the s1 well (305 um2, pair 1's common source), the replica's well WR (109 um2, f
 ## Results
 
 From `.ci/run` on a clean clone of commit bdce3b1 on 2026-12-25 (`signoff run signoff/buf_in.toml` and
-`signoff run signoff/buf_out.toml`, extracted, parasitics "c", three corners each).
+`signoff run signoff/buf_out.toml`, extracted, parasitics "c", three corners each). The CI runs of
+commits e98445f and f6a5466 gave the same areas, checks and figures.
 
 | cell | area | DRC | LVS | row | typ | slow | fast |
 |---|---|---|---|---|---|---|---|

@@ -132,6 +132,10 @@ loading of the tap that shows only in the connected top moves inl_err_lsb.
   buffer's hand-over (doc/failures.md) is not modelled, and neither are ringing, glitches at
   code changes, the tree's settling apart from the small step, or a load other than 5 pF
   and 1 MOhm.
+- One slew rate each way. In the wake-up at code 255 at typ the transistors' rise slows above
+  about 0.5 V: 12 us after PD falls the wake record reads 781 mV and the model 875 mV, and
+  both are within 4 mV of final by 14 us (the model bench's wake record against the CI run's
+  wake bench record, read side by side).
 - One exponential for the clamp, while the clamp device is in saturation for the first part
   of the decay.
 - The current in each mode is one number. ON is taken at code 255, where the load draws most,
@@ -140,11 +144,12 @@ loading of the tap that shows only in the connected top moves inl_err_lsb.
 
 ## Results
 
-Every figure below is from the model bench in the CI run of commit e98445f (`.ci/run` on a
+Every figure below is from the model bench in the CI run of commit f6a5466 (`.ci/run` on a
 clean clone, `signoff run signoff/nutrad.toml`), at typ, with buf_in and buf_out extracted and
 rdac, bias and buf_fold as schematics. The transistor side and the parameter decks are that
 netlist; the model's figures are the model's, run from the file those decks wrote. The bench
-took 448 s of wall time there, beside the other benches.
+took 487 s of wall time there, beside the other benches; the run of commit e98445f gave the
+same figures.
 
 | figure | value | from |
 |---|---|---|
@@ -156,7 +161,7 @@ took 448 s of wall time there, beside the other benches.
 | wake_us | 27.5 us | model (READY sets it) |
 | iq_ua | 7.90 uA | model (the file's ON current at code 255) |
 | ipd_na | 2.88 nA | model (the file's OFF current) |
-| top_cpu_s | 1288 s | ngspice's analysis time of the three transistor decks (918 s in a `signoff sim` run at typ with nothing else running) |
+| top_cpu_s | 1406 s | ngspice's analysis time of the three transistor decks, beside the other benches (894 and 918 s in two `signoff sim` runs at typ with nothing else running) |
 
 The parameter file of that run:
 

@@ -133,8 +133,8 @@ gave the same figures, and `make flow-png` drew `doc/seq_layout.png` from its GD
 | hold slack (ns) | 0.469 | 0.196 | flow_hold, >= 0, met |
 | detailed-routing violations | 0 | | flow_drc, = 0, met |
 
-The CI run of commit e98445f gave the same three figures (flow bench, 144 s beside the other
-benches).
+The CI runs of commits e98445f and f6a5466 gave the same three figures (flow bench, 144 and
+148 s beside the other benches).
 
 The worst setup path is CLAMP's output, from its flop through the inverter and the output
 buffer into 100 fF. The worst hold path runs from sync1 to the EN flop. The block holds 71
@@ -181,6 +181,6 @@ until the first clock edge.
 Planted fault `one_flop_synchroniser` (tests/faults) cuts the synchroniser to one flop, so EN
 rises one edge early, and seq_bench must fail.
 
-In the CI run of commit e98445f the self-checking bench made 2079 checks with no failure, the
+In the CI runs of commits e98445f and f6a5466 the self-checking bench made 2079 checks with no failure, the
 reset test saw no unknown output bit, and the planted fault made 39 checks fail. The seq bench
-took 102 s there, most of it in the block runs for the model's parameters.
+took 102 and 101 s there, most of it in the block runs for the model's parameters.
