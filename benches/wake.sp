@@ -39,15 +39,17 @@ cl vout 0 5p
 rl vout 0 1meg
 crdy ready 0 20f
 .csparam code = {code}
+.csparam tstop = {tstop}
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
 set label = "$&code"
-save vout ready pd i(vdd) i(vref) i(vdvdd)
+* the tap and pair 2's branch, to read a slow tail
+save vout ready pd i(vdd) i(vref) i(vdvdd) xdut.xana.vtap xdut.xana.xbuf.xin.s2 xdut.xana.xbuf.xin.g2 xdut.xana.xbuf.xin.wr xdut.xana.xbuf.xin.p2d
 * Steps of at most 50 ns: with 100 ns, the wake record at typ, code 255, stopped at the clamp's
 * release (9.505 us, 'timestep too small') once the Miller capacitor went to 1.2 pF.
-tran 20n 50u 0 50n
-wrdata wake_{$label}.dat v(vout) v(ready) v(pd) i(vdd) i(vref) i(vdvdd)
+tran 20n $&tstop 0 50n
+wrdata wake_{$label}.dat v(vout) v(ready) v(pd) i(vdd) i(vref) i(vdvdd) v(xdut.xana.vtap) v(xdut.xana.xbuf.xin.s2) v(xdut.xana.xbuf.xin.g2) v(xdut.xana.xbuf.xin.wr) v(xdut.xana.xbuf.xin.p2d)
 .endc
 .end

@@ -192,21 +192,41 @@ def window_mean(t, y, start, what):
     return float(np.sum((yw[1:] + yw[:-1]) * np.diff(tw)) / (2.0 * span))
 
 
+# A tail that still drifts this fast at the end of a record is not taken for a final value. A
+# drift of 0.02 LSB/us stays within 0.1 LSB over the last 5 us of a 50 us record, and its
+# exponential tail (tau 20 us) still holds 0.4 LSB.
+DRIFT_MAX_LSB_PER_US = 0.005
+
+
 def settled_final(t, y, lsb, what):
     """Final value: mean over the last 2 % of the record, which must have settled.
 
-    Settled means every sample of the last 10 % of the record lies within 0.1 LSB of it.
+    Settled means every sample of the last 10 % of the record lies within 0.1 LSB of it, and
+    the least-squares slope over those 10 % is at most DRIFT_MAX_LSB_PER_US.
     """
     length = t[-1] - t[0]
     if length <= 0:
         fail(f"{what}: the record has no duration")
     final = window_mean(t, y, t[-1] - 0.02 * length, what)
-    tail = t >= t[-1] - 0.10 * length
+    start = t[-1] - 0.10 * length
+    tail = t >= start
     worst = float(np.max(np.abs(y[tail] - final)))
     if worst > 0.1 * lsb:
         fail(f"{what}: not settled at the end of the record: over its last 10 % it strays "
              f"{worst / lsb:.3g} LSB from the final {final:.6g} V (0.1 LSB allowed); lengthen the run")
+    drift = tail_slope(t, y, start) / lsb * 1e-6
+    if abs(drift) > DRIFT_MAX_LSB_PER_US:
+        fail(f"{what}: not settled at the end of the record: over its last 10 % it drifts "
+             f"{drift:+.3g} LSB/us ({DRIFT_MAX_LSB_PER_US:g} allowed); lengthen the run")
     return final
+
+
+def tail_slope(t, y, start, points=400):
+    """Least-squares slope of y over t >= start, on a uniform grid, so that the solver's dense
+    steps at edges weigh no more than the rest (units of y per second)."""
+    grid = np.linspace(start, t[-1], points)
+    values = np.interp(grid, t, y)
+    return float(np.polyfit(grid - start, values, 1)[0])
 
 
 def last_exit(t, y, after, final, band, what):

@@ -84,6 +84,23 @@ def test_uneven_time_steps(post, tmp_path):
     assert r["settle_us"] == pytest.approx(math.log(256), abs=0.01)
 
 
+@pytest.mark.parametrize("drift, settled", [(0.008, False), (-0.008, False), (0.0035, True),
+                                            (-0.0035, True)])
+def test_drift_at_the_end(post, tmp_path, drift, settled):
+    # A ramp of drift LSB/us from 60 us on: over the last 10 us it stays inside the 0.1 LSB band
+    # either way, and only the slope tells a tail from a final value. The final value, the mean
+    # over 98 to 100 us, carries 39 us of the ramp, so the step leaves the band where
+    # 128 exp(-x) = 0.5 - 39 drift.
+    t = record()
+    vout = exponential(t, 64 * LSB, 192 * LSB, 1e-6) + drift * LSB * np.maximum(t - 60e-6, 0) / 1e-6
+    write_step(post, tmp_path, t, vout)
+    r = post.run("step", tmp_path, "--vref", VREF)
+    if settled:
+        assert r["settle_us"] == pytest.approx(math.log(128 / (0.5 - 39 * drift)), abs=0.01)
+    else:
+        fails(r, "drifts")
+
+
 def test_not_settled(post, tmp_path):
     # tau = 15 us: at 90 us the output is still 128 * exp(-80/15) = 0.62 LSB away.
     t = record()

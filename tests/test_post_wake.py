@@ -137,6 +137,29 @@ def test_not_settled(post, tmp_path):
     fails(post.run("wake", tmp_path, "--vref", VREF), "not settled")
 
 
+def with_drift(record, lsb_per_us, from_us=40.0):
+    """The record with a ramp of lsb_per_us added from x = from_us to its end."""
+    t, vout, ready, pd = record
+    x = (t - T_PD) / US
+    return t, vout + lsb_per_us * LSB * np.maximum(x - from_us, 0.0), ready, pd
+
+
+@pytest.mark.parametrize("drift", [0.008, -0.008, 0.02])
+def test_slow_drift_is_not_settled(post, tmp_path, drift):
+    # Over the last 6 us a drift of 0.008 LSB/us moves 0.05 LSB, inside the 0.1 LSB band,
+    # but a tail that still moves this fast has not reached its final value.
+    write_wake(post, tmp_path, "130", with_drift(wake_record(0.0, 130 * LSB), drift))
+    fails(post.run("wake", tmp_path, "--vref", VREF), "not settled")
+
+
+@pytest.mark.parametrize("drift", [0.0035, -0.0035])
+def test_drift_under_the_limit_is_settled(post, tmp_path, drift):
+    write_wake(post, tmp_path, "130", with_drift(wake_record(0.0, 130 * LSB), drift))
+    r = post.run("wake", tmp_path, "--vref", VREF)
+    assert r.code == 0, r.err
+    assert r["wake_us"] == pytest.approx(14.0, abs=1e-3)
+
+
 def test_output_not_held_in_power_down(post, tmp_path):
     write_wake(post, tmp_path, "255", wake_record(255 * LSB, 255 * LSB))
     fails(post.run("wake", tmp_path, "--vref", VREF), "never leaves")

@@ -18,8 +18,10 @@ never happens). It then prints no figure at all, never a zero in place of one.
 
 Two rules are shared by the transient scripts:
 
-- The final value is the time-weighted mean over the last 2 % of the record, and every sample of
-  the last 10 % must lie within 0.1 LSB of it.
+- The final value is the time-weighted mean over the last 2 % of the record. Every sample of the
+  last 10 % must lie within 0.1 LSB of it, and the least-squares slope over those 10 % (on a
+  uniform grid) must be at most 0.005 LSB/us. A slow tail can pass the first test alone: a
+  drift of 0.02 LSB/us stays within 0.1 LSB over the last 5 us of a 50 us record.
 - A settling time ends at the last time that the output is more than 0.5 LSB from its final
   value, interpolated to the edge of the band. An output that never leaves the band is an
   error.
@@ -40,7 +42,9 @@ v(dstep) through half of its swing.
 ## wake (post/wake.py)
 
 The command bench writes one `wake_<code>.dat` a code (time, v(vout), v(ready), v(pd), and the
-supply currents i(vdd), i(vref), i(vdvdd) for the datasheet's current plot, which no figure uses). PD must
+supply currents i(vdd), i(vref), i(vdvdd) for the datasheet's current plot, the tap and pair 2's
+nodes S2, G2, WR and p2d, which no figure uses). Codes 255 and 8 run for 50 us and the hand-over
+code for 100 us, so that its record settles by the shared rule. PD must
 fall exactly once, at t_pd, and READY's first rise after it is t_rdy. READY's high must reach half
 of PD's.
 
