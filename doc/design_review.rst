@@ -3,8 +3,8 @@ Nutrad design review
 
 The plan was reviewed once before any design work (DR1 to DR11), we reviewed it a second time
 ourselves (S1), and the first cut was reviewed once its first whole run had landed (FR1 to
-FR10). Every case below was shown with a failing case, and the plan was fixed before the
-circuits changed. No limit was eased.
+FR10). Cases found later in runs outside CI are L1 on. Every case below was shown with a
+failing case, and the plan was fixed before the circuits changed. No limit was eased.
 
 Severity is high where a binding row fails or a block cannot work, medium where a row or a
 margin is at risk, and low for the project's own order. Status is that of the current
@@ -213,3 +213,8 @@ run.
      - seqcheck at typ, slow and fast
      - Done. Circuit files and decks keep their title lines. The seqcheck rows hold
        (ready_us 27.50 after the settle count changed; signoff sim at typ).
+   * - L1. At slow the hand-over code woke in 40 us; the bench read an unsettled record.
+     - high
+     - G2 set from the input at constant current; slope test on final values.
+     - wake_ho (100 us record)
+     - Fixed: 27.5 us at every corner.

@@ -26,10 +26,16 @@ canvas = Canvas(CELL)
 # Each group is one n-well (its net) or the substrate (None). A well's tie sits among its
 # devices to keep every P+ area within 20 um of it (LU.a).
 groups = [
-    (None, [tap("ptap1"), mos("XMN0"), tap("ptap1"), mos("XMN1"), mos("XMN2"), tap("ptap1"),
-            mos("XMN3"), tap("ptap1"), mos("XMIEN"), mos("XMK4"), mos("XMK5"), mos("XMK6"), mos("XMK7"), tap("ptap1")]),
-    ("VDD", [mos("XMT1"), mos("XMTK"), mos("XMFS"), mos("XMP0"), tap("ntap1"), mos("XMP1"),
-             mos("XMP2"), mos("XMPPD"), mos("XMIEP")]),
+    (None, [tap("ptap1"), mos("XMN0"), tap("ptap1"), mos("XMN1"), mos("XMCS"), tap("ptap1"),
+            mos("XMSS"), tap("ptap1"), mos("XMCF"), mos("XMCG"), mos("XMCD"), tap("ptap1"), mos("XMBS"), tap("ptap1"),
+            mos("XMRS"), mos("XMGC"), mos("XMGD"), tap("ptap1"), mos("XMIEN"), mos("XMK1"),
+            mos("XMK2"), mos("XMK3"), mos("XMK4"), mos("XMK5"), mos("XMK6"), mos("XMK7"),
+            mos("XMK8"), mos("XMK9"), mos("XMK10"), mos("XMK11"), mos("XMK12"), mos("XMK13"),
+            tap("ptap1")]),
+    ("VDD", [mos("XMT1"), tap("ntap1"), mos("XMTK"), tap("ntap1"), mos("XMTB"), mos("XMSB"),
+             mos("XMFS"), mos("XMP0"), tap("ntap1"), mos("XMP1"), mos("XMCL"), mos("XMCM"),
+             tap("ntap1"), mos("XMAS"), mos("XMFP"), mos("XMGT"), mos("XMCW"), mos("XMIEP"),
+             tap("ntap1")]),
 
     # pair 1 ABBA between dummies, then the switch
     ("s1", [dummy("XM1P", "s1", 0.5), mos("XM1P", 0.5), mos("XM1N", 0.5), tap("ntap1"),
@@ -41,14 +47,17 @@ groups = [
     ("INP", [mos("XM2P", 0.5), tap("ntap1"), mos("XM2P", 0.5)]),
     ("INN", [tap("ntap1"), mos("XM2N", 0.5), dummy("XM2N", "INN", 0.5)]),
 
-    # replica and level shifter beside pair 2
-    ("WR", [mos("XMR"), tap("ntap1"), mos("XMA")]),
-    ("s2", [mos("XMB"), tap("ntap1")]),
+    # replica and level shifter beside pair 2, the copy's floor, then the gate-line
+    # follower's input pair
+    ("WR", [mos("XMR"), tap("ntap1"), mos("XMB"), mos("XMA"), tap("ntap1")]),
+    ("fl", [mos("XMFL"), tap("ntap1")]),
+    ("ft", [mos("XMGA"), tap("ntap1"), mos("XMGB")]),
 ]
 
 parts = place_row(canvas, groups)
-canvas.channel(0.0, ["VSS", "VDD", "EN", "enb", "PB", "VSW", "s1", "swd", "vf", "p2d", "F1", "F2",
-                     "INP", "INN", "s2", "G2", "WR", "x"])
+canvas.channel(0.0, ["VSS", "VDD", "EN", "enb", "OFF", "OFFB", "PB", "NB", "VSW", "bs", "s1",
+                     "swd", "vf", "p2d", "F1", "F2", "INP", "INN", "s2", "G2", "ct", "cm", "cs",
+                     "WR", "x", "sr", "fl", "g2r", "ft", "fm"])
 canvas.finish(circuit.ports)
 canvas.write(target)
 

@@ -69,8 +69,8 @@ Each: symptom, cause, fix. Runs on the schematic, `signoff sim` at one corner.
      then takes a fixed 0.6 uA from S2, where the feed MP1 runs out of headroom at the top of
      the range, and ugf_flat read 32.1, 43.7 and 23.7 % (typ, slow, fast, extracted); MP1 at
      34 and 40 um still left 30 to 36 % at slow (schematic). Rejected.
-  Open: lincheck_top at slow stays pending with its figure, and the wake overshoot (stretch)
-  at the hand-over code with it.
+  The tail was then found to set the wake at slow too (next entries but one), and the input
+  stage was changed at its cause.
 
 - **Slew too low for the 6 us stretch (review case FR6).** Symptom: the 64 to 192 step took
   6.10 and 6.27 us at typ and slow (CI run of commit b46a0d5), 0.5 V of it at 0.14 V/us.
@@ -88,6 +88,87 @@ Each: symptom, cause, fix. Runs on the schematic, `signoff sim` at one corner.
   through pair 2's forward-biased source-well junctions, pulling the tap to 0.284 V. Fix: fold
   sinks at 1.2 uA each, above the tail plus the whole feed; project row step_start (the step's
   size, 490 to 510 mV) keeps the case.
+- **Wake at the hand-over code 40 us at slow, read as 27.5 us.** Symptom: the wake bench's
+  50 us record gave 27.5 us and 0.006 LSB at READY at slow (CI run of commit f6a5466); the same
+  deck run to 100 us at code 130 gave 40.16 us and 0.38 LSB at READY, with a 3.2 LSB
+  overshoot (signoff sim, buf_in and buf_out extracted). Cause: the slow return of G2, S2 and
+  WR after the clamp's release (entry above), and a bench that took the mean of the record's
+  last 1 us as final once its last 5 us stayed within 0.1 LSB, which a drift of about
+  0.017 LSB/us passed. Fix in the bench: a slope test over the last 10 % of a record (at most
+  0.005 LSB/us), a 100 us record at the hand-over code and project row wake_ho; the circuit's
+  fix is in the next entry.
+- **Slow tail after the start of the hand-over, continued.** The reading behind the three
+  attempts above, checked on a wake-like deck (buffer and bias, input 0.508 V through 1.2 MOhm,
+  EN at 1 us, clamp released at 7 us, slow, schematic): G2 decayed with a time constant of
+  14.5 us between 30 and 50 us, against C_G2 / gmb(replica) = 0.45 pF / 32 nS = 14 us (gate
+  capacitance of the pair at that bias, 0.19 pF of it to the wells per device, and the
+  replica's gmb at 4.6 nA). Since pair 2 carries the feed at a fixed Vsg, S2 follows G2 and a
+  G2 error is seen only through the body effect, so every lever that stays on the switch's
+  current is slow at the keep-alive. Two more attempts, on scratch decks of the buffer alone
+  (steps 0.25 to 0.5 V and 0.25 to 0.75 V through 1.2 MOhm, and that wake deck at each corner's
+  hand-over code):
+  4. G2 driven by a follower with its own 0.12 uA tail from the replica's diode, the replica
+     still on S2: G2's own time constant fell to 0.3 us, but the loop from G2 through S2 and the
+     replica back to the follower's input has a gain of 1/(1 + eta), about 0.85, so the
+     follower's lag came back about seven times; the replica node still relaxed in 3.7 us at
+     the floor at typ. And when the switch took the tail, pair 2's density rose and G2 had to
+     drop by n U_T ln of the ratio, which pulled the tap through the gate-to-well
+     capacitance (wake overshoot 0.6 to 0.9 LSB at slow).
+  5. The same with the level shifter and replica on constant currents: the shift then moved
+     with the switch's current, G2 jumped 0.2 V when the switch took the tail at fast, and the
+     wake at the hand-over code overshot by 3.5 and 7.6 LSB (typ, fast).
+  Fix: G2 is set from the input. A follower copies INP onto the replica's well at a constant
+  current, the level shifter and a replica at pair 2's full-scale density hang from it, and a
+  follower with its own tail drives G2 (the input stage's design note). No node of that chain
+  depends on the switch's current, G2 no longer moves when the switch takes the tail, and
+  pair 2's gate-to-well capacitance on the tap is bootstrapped. With the summing stage
+  unchanged, a whole `signoff run` of signoff/nutrad.toml (buf_in and buf_out extracted) gave
+  wake_ho 27.50 us at every corner, with the hand-over code inside 0.5 LSB 11.1, 11.8 and
+  11.8 us after PD (slow, typ, fast) and no drift at 100 us, and lincheck_top 0.0044 LSB at
+  slow; every other row held.
+- **p2d above VDD at the wake.** Symptom: in the same deck at slow p2d sat at 1.16 V until the
+  switch took the tail, MP1 fed nothing and S2 jumped 75 mV above the wells at 18 us. Cause: in
+  power-down MPPD held p2d at VDD, EN's edge kicked it higher, and only MN1's keep-alive share
+  (about 1 nA) pulled it down to its level 0.3 V lower. Fix: p2d held at VSS in power-down
+  with its source cut by MFS, so it rises through its own diode when EN rises; S2 held while
+  the clamp holds VOUT; a start-up current of five times the keep-alive into swd while clamped.
+  Without that current the wake at the hand-over code overshot by 1.3 LSB at slow.
+- **Replica chain ran away at start-up.** Symptom: wake-like deck at code 8, slow: between EN
+  and the clamp's release sr rose to 0.9 V and G2 to 0.48 V, and G2's fall at the release
+  pulled the tap 50 mV below ground. Cause: the well copy's floor input sat on sr, which is
+  derived from WR through MB and MA, a loop of gain near one; and MA's well on sr coupled its
+  gate to sr while PB came up, so MA stayed off and MAS charged sr freely. Fix: the floor from
+  its own diode (fl), and MA's well on WR: G2 then stays below 0.14 V in the clamp phase.
+  In the wake bench at slow the hand-over code then still crept up over its last 3 LSB and
+  settled 15.4 us after PD's fall: x, left high when PB came up late in the clamp phase, was
+  pulled down by MBS's 5 nA through MA's 32 um2 of gate, and G2 followed it for 6 us (a
+  wake-like deck of the macro with those nodes saved). Fix: MA at 8/1 um and MBS doubled
+  (MB and the copy's tail doubled with it): 11.0 us.
+- **Offset sigma above 4.2 mV.** Symptom: offset bench at typ, 30 samples, buf_in and buf_out
+  extracted: sigma 4.95 mV against 3.70 mV before. Checked: VOUT's shift at code 192 for a 5 mV
+  gate offset on each device (scratch DC deck, typ) is the same as in the earlier design for
+  the devices both share (M2P 13.8 against 13.5 mV, M1P 2.6 against 2.56 mV, MP1 0.18 against
+  0.20 mV) and below 5 uV for every new device. Cause: the spread of a 30-sample sigma, since
+  the draws land on different devices once devices are added; four other seeds gave 3.60 to
+  4.50 mV here and 2.79 to 4.56 mV for the earlier design. With 100 samples (signoff sim
+  --samples 100) the sigma is 4.20 mV against 4.17 mV for the earlier design. A feed mirror at
+  L = 1 um, tried to halve p2d's gate, changed neither the sigma nor the wake.
+- **Keep-alive spread over corners.** The 0.15/4 um keep-alive mirror gave 0.6 % of PB at slow
+  and 2.2 % at fast (a one-device DC run against PB's diode); 0.5/32 um gives 0.52 to 0.66 %.
+  At fast the feed's floor is set by MN1's own current all the same: MN0's diode sits at 8 mV,
+  where (1 - exp(-V_DS/U_T)) cuts its current to a quarter, so MN1 carries three times MN0's
+  current and MP1 feeds 70 nA with the switch off.
+- **Pair 2 in triode below the hand-over at fast.** Symptom: linearity at fast 0.74 LSB against
+  0.52 LSB before (schematic, signoff sim; 0.790 LSB with buf_in and buf_out extracted in the
+  whole run of the new input stage), the buffer's error at 31 mV 2.4 mV higher. Cause:
+  G2 now goes down to about 20 mV, so S2 sits only 3 to 6 mV above the folding nodes at fast,
+  and the 2.6 mV between F1 and F2 splits pair 2's 70 nA floor 30 to 43 nA. Tried: a cascode
+  on MN1 from VCN (floor 57 nA, ugf_flat 24.5 % at typ); MN0 and MN1 at a quarter of their
+  width (floor 14 nA, but pair 2 went deeper into triode and the split stayed 14 nA; ugf_flat
+  18 % at typ); a 20 nA sink on S2 (pair 2 off at the floor at typ, S2 then drifted for 10 us
+  after a step). The sink on S2 stays at about half the floor, which keeps the idle wells
+  within their old bound at slow. Open at the input stage: the split comes from the folding
+  nodes, whose level the summing stage sets.
 
 ## Benches
 - **Timestep too small at the VREF pin.** Symptom: every transient with the string stopped at

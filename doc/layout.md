@@ -30,11 +30,14 @@ on its track (Metal3 pin). Nothing in the cells is wider than 0.3 um except the 
 
 ## buf_in
 
-From left to right: the NMOS group (feed mirrors MN0 to MN3 with a substrate tie between
-every two, the EN inverter's NMOS, the power-down switches MK4 to MK7), the VDD well (tail
-MT1, keep-alive MTK, the feed's stack switch MFS, feed diode MP0 and mirrors MP1 and MP2,
-MPPD, the inverter's PMOS), the s1 well (pair 1 and the switch), pair 2
-in three wells, then the replica well (WR: MR and MA) and the level shifter's well (s2: MB).
+From left to right: the NMOS group (feed mirrors MN0 and MN1, the well copy's tail and
+inputs, the sinks of the level shifter, the replica and S2, the gate-line follower's mirror,
+the EN inverter's NMOS and the power-down switches, with substrate ties between them), the VDD
+well (tail MT1, keep-alive MTK and the start-up boost, the feed's stack switch MFS, feed diode
+MP0 and mirror MP1, the well copy's mirror and stack switch, the PB mirrors of the shifter, the
+floor and the follower, the inverter's PMOS), the s1 well (pair 1 and the switch), pair 2 in
+three wells, then the replica well (WR: MR, MB and MA), the floor's well (fl: MFL) and the
+follower's input pair (ft: MGA and MGB).
 
 - Pair 1 is common-centroid: each device is drawn as two halves of W/2 in the order
   dummy, M1P, M1N, M1N, M1P, dummy, with the switch MSW after it in the same well.
@@ -67,13 +70,16 @@ to substrate junction data in its ngspice diode library, isolation box), at zero
 
 | net | drawn n-well | junction, zero bias (buffer.sp) | Magic, wiring on the net |
 |---|---|---|---|
-| INP (M2P) | 153.7 um2, 65.9 um of edge | 42 fF | 30.7 fF, of which 0.7 fF to VSS |
-| INN (M2N, two wells) | 213.8 um2, 98.6 um of edge | 62 fF | 39.2 fF, of which 2.4 fF to VSS |
+| INP (M2P) | 153.7 um2, 65.9 um of edge | 42 fF | 55.8 fF, of which 8.2 fF to VSS |
+| INN (M2N, two wells) | 213.8 um2, 98.6 um of edge | 62 fF | 41.6 fF, of which 3.7 fF to VSS |
 
-The input capacitance at INP from the layout is thus about 73 fF plus pair 2's gate and
-junction terms in the models, under the plan's 0.3 pF. Not carried anywhere: the junctions of
-the s1 well (305 um2, pair 1's common source), the replica's well WR (109 um2, formerly a
-20 fF estimate in the schematic) and the level shifter's well s2 (53 um2).
+The input capacitance at INP from the layout is thus about 98 fF plus pair 2's gate and
+junction terms in the models and the well copy's input gate, under the plan's 0.3 pF. Not
+carried anywhere: the junctions of the s1 well (305 um2, pair 1's common source), the replica's
+well WR (170 um2, driven by the well copy), the floor's well fl (53 um2) and the follower's
+well ft (72 um2). The wiring figures are the sums of the extracted capacitors on each net in
+the netlist that signoff's pex wrote for the run of signoff/buf_in.toml behind the table
+below.
 
 ## Results
 
@@ -97,8 +103,9 @@ settle_us 6.01 against 5.89 us, loop ugf_dev_pct 17.8 against 18.7 % and pm_deg 
 
 - The rows are long and flat. A second row of devices would halve buf_in's width, but with
   tracks over each row and links between them it came out larger in a first estimate, so the
-  single row stays. buf_in grew from 2177 to 2799 um2 when the feed's NMOS mirrors went back to
-  L = 10 um and ties were added between them.
+  single row stays. With the well copy, the replica chain and the gate-line follower, buf_in
+  holds 79 parts and 31 tracks and takes 8763 um2, more than the plan's 0.008 mm2 for the whole
+  buffer: the track channel over the row is now most of its height.
 - In buf_out the sink sets the width (six 4 um fingers of L = 10 um in line) and the cmim
   covers only a third of it.
 - Only the two input wells carry a junction estimate (see above).
