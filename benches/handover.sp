@@ -7,8 +7,8 @@ vcl  clamp 0 0
 vin  vsrc 0 0.5
 rin  vsrc inp 10k
 ibias vdd ibias {ibias}
-xbias vdd 0 ibias en clamp vout off offb nb pb vcn vsw bias
-xbuf  vdd 0 inp vout vout off offb nb pb vcn vsw en buffer
+xbias vdd 0 ibias en clamp vout off offb nb pb vsw bias
+xbuf  vdd 0 inp vout vout off offb nb pb vsw en buffer
 cl   vout 0 5p
 rl   vout 0 1meg
 * PROBE: a pair-2 device alone, for its junction current
@@ -49,7 +49,7 @@ echo "vbs_all_min_mv = $&vball"
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata handover_op.dat vsdt vbsp vos vswd v(xbuf.xin.g2) v(xbuf.xin.wr) v(xbuf.xin.x) v(xbuf.f1) v(xbuf.f2) v(xbuf.o1) v(vsw) v(vcn) v(nb) v(pb) v(xbuf.xin.s1) v(xbuf.xin.s2) v(xbuf.xfold.ol)
+wrdata handover_op.dat vsdt vbsp vos vswd v(xbuf.xin.g2) v(xbuf.xin.wr) v(xbuf.xin.x) v(xbuf.f1) v(xbuf.f2) v(xbuf.o1) v(vsw) v(nb) v(pb) v(xbuf.xin.s1) v(xbuf.xin.s2) v(xbuf.xfold.ol)
 let wprobe = 0.3 + vball/1000
 set wprobes = "$&wprobe"
 alter vpw dc = $wprobes

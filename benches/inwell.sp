@@ -15,8 +15,8 @@ vcl  clamp 0 0
 vin  vsrc 0 0.5
 rin  vsrc inp 10k
 ibias vdd ibias {ibias}
-xbias vdd 0 ibias en clamp vout off offb nb pb vcn vsw bias
-xbuf  vdd 0 inp vout vout off offb nb pb vcn vsw en buffer
+xbias vdd 0 ibias en clamp vout off offb nb pb vsw bias
+xbuf  vdd 0 inp vout vout off offb nb pb vsw en buffer
 cl   vout 0 5p
 rl   vout 0 1meg
 .dc vin 0.05 {vdd-0.05} 0.005

@@ -6,8 +6,8 @@ ibias vdd ibias {ibias}
 ven   en 0 {vdd}
 vcl   clamp 0 0
 vin   inp 0 0.5
-xbias vdd 0 ibias en clamp vout off offb nb pb vcn vsw bias
-xbuf  vdd 0 inp vout vout off offb nb pb vcn vsw en buffer
+xbias vdd 0 ibias en clamp vout off offb nb pb vsw bias
+xbuf  vdd 0 inp vout vout off offb nb pb vsw en buffer
 cl vout 0 5p
 rl vout 0 1meg
 .control

@@ -40,8 +40,8 @@ ven2   en2 0 {vdd}
 xdac2  vref2 0 vdd en2 d0 d1 d2 d3 d4 d5 d6 d7 vtap2 rdac
 ibias2 vdd ibias2 {ibias}
 bsep  inp2 0 v = v(vtap2)
-xbias2 vdd 0 ibias2 en clamp vout2 off2 offb2 nb2 pb2 vcn2 vsw2 bias
-xbuf2  vdd 0 inp2 vout2 vout2 off2 offb2 nb2 pb2 vcn2 vsw2 en buffer
+xbias2 vdd 0 ibias2 en clamp vout2 off2 offb2 nb2 pb2 vsw2 bias
+xbuf2  vdd 0 inp2 vout2 vout2 off2 offb2 nb2 pb2 vsw2 en buffer
 cl2 vout2 0 5p
 rl2 vout2 0 1meg
 

@@ -6,8 +6,8 @@ vcl  clamp 0 0
 vin  vsrc 0 0.5
 rin  vsrc inp 250k
 ibias vdd ibias {ibias}
-xbias vdd 0 ibias en clamp vout off offb nb pb vcn vsw bias
-xbuf  vdd 0 inp inn vout off offb nb pb vcn vsw en buffer
+xbias vdd 0 ibias en clamp vout off offb nb pb vsw bias
+xbuf  vdd 0 inp inn vout off offb nb pb vsw en buffer
 vinj inn vout dc 0 ac 1
 cl   vout 0 5p
 rl   vout 0 1meg

@@ -9,14 +9,16 @@ import model_params
 
 PARAMS = "nutrad_model.params"
 
-# Three decks side by side with the parameter decks, each from power-down: its first code
+# Four decks side by side with the parameter decks, each from power-down: its first code
 # until its first hold ends (us), then the next codes. The wake-up leaves a slow tail: held
 # 20 us, a deck's first codes read up to 0.19 LSB off the model (code 173), so a deck that does
 # not start at code 8 holds its first code 60 us. A code is held HOLD_US, and CARRY_HOLD_US where
 # six or more bits change (a multiple of 32): with 2 us everywhere, code 128 still moved
 # 0.082 LSB between its last two windows and every other code under 0.04 LSB. The transistor
-# side sets the bench's time in CI (three decks of 2.5 us holds took 1111 s of CPU at typ).
-PARTS = [(8, 90, 30), (91, 172, 60), (173, 255, 60)]
+# side sets the bench's time in CI. The upper codes take the longest to simulate with the
+# boosted summing stage (one deck of codes 173 to 255 ran past signoff's 30 minutes in CI), so
+# they are split in two.
+PARTS = [(8, 90, 30), (91, 172, 60), (173, 213, 60), (214, 255, 60)]
 HOLD_US, CARRY_HOLD_US = 2.0, 4.0
 
 SOURCES = ["model/tb_model_codes.sv", "model/nutrad_model.sv", "rtl/nutrad_seq.sv"]

@@ -14,8 +14,8 @@ vhi   dhi 0 {vdd}
 
 * THE ANALOG TOP AT CODE 128, ITS TAP BROUGHT OUT
 xdac  vref 0 vdd en dlo dlo dlo dlo dlo dlo dlo dhi vtap rdac
-xbias vdd 0 ibias en clamp vout off offb nb pb vcn vsw bias
-xbuf  vdd 0 vtap vout vout off offb nb pb vcn vsw en buffer
+xbias vdd 0 ibias en clamp vout off offb nb pb vsw bias
+xbuf  vdd 0 vtap vout vout off offb nb pb vsw en buffer
 cl vout 0 5p
 rl vout 0 1meg
 

@@ -218,3 +218,9 @@ run.
      - G2 set from the input at constant current; slope test on final values.
      - wake_ho (100 us record)
      - Fixed: 27.5 us at every corner.
+   * - L2. INL 1.47 LSB at fast transistors with rhigh at wcs: the folding nodes followed the
+       resistor corner.
+     - high
+     - Boosted cascodes hold F at an NMOS Vgs; the cascode line is gone.
+     - inl_fast_res_wcs (signoff/crossing.toml)
+     - Fixed: 0.067 LSB.

@@ -9,7 +9,7 @@ CROSSINGS_DOC = doc/crossings.md
 
 # CROSSINGS
 CROSSINGS = slow_cold fast_low fast_cold slow_hot typ_rc_wcs typ_rc_bcs fast_res_wcs slow_res_bcs fast
-CROSSINGS_BENCHES = ipd loop step rdac handover
+CROSSINGS_BENCHES = ipd loop step rdac handover linearity
 
 CROSSING_slow_cold    = signoff/nutrad.toml --corner slow
 CROSSING_fast_low     = signoff/nutrad.toml --corner fast --at vdd=1.08
@@ -21,8 +21,7 @@ CROSSING_fast_res_wcs = mk/crossings.toml --corner fast_res_wcs
 CROSSING_slow_res_bcs = mk/crossings.toml --corner slow_res_bcs
 CROSSING_fast         = signoff/nutrad.toml --corner fast
 
-# The buffer's offset at code 8 (FR7) is read at fast_low, against the fast corner itself.
-BENCHES_fast_low = $(CROSSINGS_BENCHES) linearity
+# The fast corner itself runs the linearity bench alone, as the reference for the low codes.
 BENCHES_fast     = linearity
 
 crossing_benches = $(or $(BENCHES_$(1)),$(CROSSINGS_BENCHES))

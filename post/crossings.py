@@ -227,8 +227,9 @@ def document(runs, commands, limits, folder):
     dates = sorted({run.date for run in done})
 
     lines = ["# Crossings", ""]
-    lines += ["The shortest bench of each block was run once at every crossing below, outside CI, "
-              "with `signoff sim` on the schematic (`make crossings`). Each crossing moves one "
+    lines += ["The shortest bench of each block and the linearity bench were run once at every "
+              "crossing below, outside CI, with `signoff sim` (`make crossings`): buf_in and "
+              "buf_out extracted, the other blocks as schematics. Each crossing moves one "
               "of signoff's corners by supply and temperature (`--at`) or takes a corner of "
               "mk/crossings.toml, which crosses the passives against the transistors. The "
               "figures are as the benches printed them; the limits are the locked rows, or the "

@@ -1,5 +1,5 @@
-* Nutrad -- bias network: IBIAS mirrors, cascode and switch lines, power-down and soft clamp
-.subckt bias VDD VSS IBIAS EN CLAMP VOUT OFF OFFB NB PB VCN VSW
+* Nutrad -- bias network: IBIAS mirrors, switch line, power-down and soft clamp
+.subckt bias VDD VSS IBIAS EN CLAMP VOUT OFF OFFB NB PB VSW
 
 * REFERENCE DIODE
 XMNB0  IBIAS IBIAS VSS VSS sg13_lv_nmos w=4u l=10u ng=1  $ 0.2 uA bench current; L = 10 um family
@@ -19,15 +19,6 @@ XMNB2  VSW NB sb2 VSS      sg13_lv_nmos w=2u l=10u ng=1    $ 0.1 uA
 XMSB2  sb2 EN VSS VSS      sg13_lv_nmos w=2u l=0.13u ng=1  $ off: stacks MNB2
 XMSWD  VSW VSW VDD VDD     sg13_lv_pmos w=0.3u l=2u ng=1   $ 0.1 uA on W/L 0.15: 33 x the switch's density
 XMSPD  VSW EN VDD VDD      sg13_lv_pmos w=0.3u l=0.5u ng=1 $ off: VSW to VDD
-
-* NMOS CASCODE LINE
-* VCN = Vgs(MNCD) + 0.1 uA x 1.4 MOhm puts the folding nodes ~0.14 V up over rhigh's corners
-* (0.11 to 0.18 V), with MNCD at the cascodes' L and density.
-XMPB1  VCN PB vcs VDD      sg13_lv_pmos w=4u l=2u ng=1     $ 0.1 uA (half of the PB diode)
-XMPBS  vcs enb VDD VDD     sg13_lv_pmos w=1u l=0.13u ng=1  $ off: stacks MPB1, whose drain VCN is held at VSS
-XRCN   VCN vcnd VSS rhigh w=0.5u l=47u b=9                 $ 1.4 MOhm (1020 squares, folded in 10 legs)
-XMNCD  vcnd vcnd VSS VSS   sg13_lv_nmos w=2.4u l=6u ng=1   $ cascodes' L and density: 0.1 uA on 0.4 sq = 0.7 uA on MC's 2.7 sq
-XMCNPD VCN enb VSS VSS     sg13_lv_nmos w=0.15u l=0.13u ng=1 $ off: VCN to VSS
 
 * LOGIC
 * enb = not EN, clb = not CLAMP, OFF = not (EN and clb), OFFB = not OFF

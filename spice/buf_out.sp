@@ -2,7 +2,7 @@
 .subckt buf_out VDD VSS O1 CC VOUT OFF OFFB NB EN
 
 * OUTPUT
-XMO    VOUT O1 VDD VDD  sg13_lv_pmos w=20u l=0.5u ng=4 $ 1.2..2.2 uA in weak inversion: gm ~ 30 uS puts gm/C_L near 1 MHz, about 2 x the UGF
+XMO    VOUT O1 VDD VDD  sg13_lv_pmos w=6u l=0.5u ng=2 $ 0.65..2.5 uA; W/L 12: Vsg 0.24 V at fast and 31 mV, the headroom of the fold's cascoded load; L = 0.5 um keeps its gm in triode near VDD
 XMSNK  VOUT nbo VSS VSS sg13_lv_nmos w=24u l=10u ng=6  $ 1.2 uA (6 x bias diode 4/10); weak inversion, saturated down to ~0.1 V
 XCC1   CC VOUT cap_cmim w=28.3u l=28.3u                 $ 1.2 pF: slew 0.2 uA / 1.2 pF = 0.17 V/us; gm1 ~ 3 uS -> UGF ~ 0.45 MHz, about half the output pole; top plate on CC, bottom on the driven VOUT
 

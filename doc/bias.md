@@ -17,7 +17,6 @@ the logic that makes OFF, and the soft output clamp.
 | OFF, OFFB | out | output stage off, and its complement |
 | NB | out | NMOS mirror gate (the diode node itself) |
 | PB | out | PMOS mirror gate, pair 1's tail |
-| VCN | out | NMOS cascode gate |
 | VSW | out | current switch level |
 
 ## Lines
@@ -29,9 +28,8 @@ the logic that makes OFF, and the soft output clamp.
   pair 1's tail a source-drain voltage of n U_T times the log of the density ratio once it has
   taken the tail, and that holds the tail saturated at every temperature. Because VSW follows
   VDD, pair 1's tail keeps its headroom at the low supply.
-- VCN is the Vgs of an NMOS diode at the cascodes' length and density plus the drop of an rhigh
-  resistor, so the folding nodes sit about 0.14 V up. The sinks stay saturated, and pair 1's
-  drains keep about 0.1 V with the input at 0.05 V.
+- The summing stage takes no cascode line: its boosters hold the folding nodes at an NMOS Vgs
+  of their own, which follows the transistors and not the resistors' corner.
 
 ## Logic and clamp
 
@@ -41,7 +39,7 @@ complement. OFF darkens the output stage. CLAMP pulls VOUT to VSS through a long
 
 ## Power-down
 
-With EN low, NB and VCN go to VSS and PB and VSW to VDD, so no current flows anywhere. An NMOS
+With EN low, NB goes to VSS and PB and VSW to VDD, so no current flows anywhere. An NMOS
 switch on EN in series with each NMOS mirror that faces VDD in power-down cuts its leakage. The
 logic and the power-down switches use minimum NMOS because the kit's lv NMOS leaks more as its
 length grows.

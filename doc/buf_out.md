@@ -19,9 +19,15 @@ Miller capacitor of cap_cmim from VOUT to the CC node of the summing stage. It d
 ## Output device and compensation
 
 The output PMOS sources the load current (1 uA into 1 MOhm near full scale) plus the sink's
-current. It is wide, so it runs in weak inversion where gm per microampere is highest. Its gm
-places the non-dominant pole, gm over the load capacitance, near 1 MHz, about twice the
-unity-gain frequency; with the cascode compensation the phase margin is 75 to 77 deg.
+current. Its size is a compromise between the two ends of the range. Its Vsg sets O1, and the
+summing stage's cascoded load needs about 0.24 V between O1 and VDD. At fast and 31 mV, where
+the device carries only 0.65 uA, W/L = 12 gives exactly that. A wider device (20/0.5 um in
+four fingers) gives 0.20 V there and leaves the cascoded load in triode (about 30 dB of loop
+gain at fast). Near VDD - 50 mV the device works in triode, and there a dense one loses gm: at W/L = 4
+and L = 1 um the unity-gain frequency at VDD - 0.05 V fell 6 to 7 % below that of the wide
+device at typ and slow, and at W/L = 12 and L = 0.5 um it stays within 1 % (scratch loop runs on
+the schematics). With the cascode compensation the phase margin is 77.9 to 81.9 deg (loop
+bench, buf_in and buf_out extracted).
 
 The Miller capacitor goes from VOUT to CC (indirect, or cascode, compensation), and the
 unity-gain frequency is gm1 / (2 pi Cc). Plain Miller compensation to O1 would lose loop gain
@@ -31,8 +37,8 @@ parasitic, on the driven VOUT.
 
 Cc is 1.2 pF (a 28.3 um square). Pair 1's 0.2 uA tail slews it at about 0.17 V/us; at 1.5 pF
 the 64 to 192 step took 6.1 to 6.3 us at typ and slow, over the specification's 6 us stretch,
-and at 1.2 pF it takes 5.4 to 5.7 us with the phase margin above 75 deg at every corner
-(doc/failures.md). A smaller Cc would raise the unity-gain frequency towards the output pole.
+and at 1.2 pF it takes 3.3 to 4.1 us with the phase margin above 75 deg at every corner
+(step bench, buf_in and buf_out extracted). A smaller Cc would raise the unity-gain frequency towards the output pole.
 
 ## Off and the sink
 

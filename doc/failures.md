@@ -169,6 +169,105 @@ Each: symptom, cause, fix. Runs on the schematic, `signoff sim` at one corner.
   after a step). The sink on S2 stays at about half the floor, which keeps the idle wells
   within their old bound at slow. Open at the input stage: the split comes from the folding
   nodes, whose level the summing stage sets.
+- **INL 1.47 LSB at fast transistors, 1.32 V, 85 C with the resistors at wcs.** Symptom: the
+  linearity bench at that crossing (signoff/crossing.toml, buf_in and buf_out extracted) read
+  1.471 LSB at code 64, and 0.53 LSB at the fast corner itself; make crossings had run the
+  linearity bench only at fast and fast_low. Cause: VCN was the Vgs of an NMOS diode plus
+  0.1 uA across 1.4 MOhm of rhigh, so the folding nodes' level followed the resistor corner
+  while pair 1's room below them followed the transistors; with rhigh at wcs F1 rose to about
+  0.22 V and left pair 1 about 33 mV at code 8. Fix: the boosted summing stage of the next
+  entry, whose folding nodes sit at an NMOS Vgs of their own; the cascode line and its rhigh
+  are gone. F1 at 31 mV and fast is then 151 mV with the resistors at bcs or wcs (an operating
+  point at each), and INL at the crossing 0.067 LSB.
+- **Loop gain 23 dB at 31 mV at fast (review cases TR1 and PR2).** Symptom: at fast, code 8
+  read 39.3 mV (+2.1 LSB) and INL 0.53 LSB; loop bench a0 at 31.25 mV 33.3, 37.0 and 23.4 dB
+  (typ, slow, fast). Cause: the output stage gains about 1.3 there (its sink in triode), and
+  the summing stage's output resistance at O1 was about 3.7 MOhm at fast: the plain PMOS mirror
+  load had 0.2 V across it. An AC probe of O1 at fast (scratch, loop broken for AC) then showed
+  a second limit. Below the hand-over pair 2 idles in triode (12 mV, 44 nA and 2.9 uS a
+  device), so it joins F1 and F2 through S2; with pair 2 shrunk to a token size in a scratch
+  copy, the resistance at O1 rose from 20.7 to 53 MOhm and a0 from 33 to 42 dB. Attempts, each
+  a scratch loop run at three corners on the schematics:
+  1. Cascoded PMOS mirror with a resistor in the diode branch for its bias (self-biased): the
+     drop grew with the branch current and rhigh's slow corner (0.33 V at slow), which put the
+     diode-side NMOS cascode and the output-side PMOS cascode into triode (30 mV of offset in
+     pair 1's range). Replaced by a separate bias diode.
+  2. Cascoded mirror and a denser output device (4/1 um): 31 to 33 dB at fast. The cascoded
+     load fits only if the output device's Vsg is about 0.24 V at fast, and the folding node
+     (0.4 MOhm with pair 2's idle devices) caps the NMOS cascodes' output resistance near
+     27 MOhm.
+  3. NMOS cascodes at L = 12 um (with the cascode line's diode): their gm/gds rose from 70 to 79
+     at fast, under 1 dB.
+  4. Sinks at 16/10 um (0.9 uA): a0 +0.6 dB at fast, but with the boosters below the branch
+     current at the top of the range fell to 0.35 uA and F1 rang (next entry).
+  Fix: a single-transistor booster on each NMOS cascode, which holds F at its own Vgs; the
+  cascoded mirror with its gate bias from a diode and an rhigh drop (0.12 V for the load at
+  every corner); output device 6/0.5 um; sinks 18/10 um. The cascode line VCN was removed from
+  the bias block. a0 at 31.25 mV: 60.6, 65.2 and 42.9 dB; at VDD - 0.05 V 74.1, 72.6 and
+  69.7 dB; INL 0.016, 0.005 and 0.047 LSB (loop and linearity benches, `signoff sim`, buf_in
+  and buf_out extracted).
+  Open: the 45 dB aim at fast and 31 mV. Attempt 5: a PMOS booster on each mirror cascode gave
+  64 dB there (scratch), but its gate nodes, pulled by 30 to 60 nA from VDD in power-down to
+  about 0.3 V, would take several microseconds at the wake (an estimate from 0.35 pF of cascode
+  gate); not adopted.
+- **Boosted folding node rang near 4 MHz.** Symptom: scratch loop runs showed |T| peaking to
+  0 dB near 4 MHz (typ, 31 mV; fast, 1.22 V), three unity crossings. Cause: above a booster's
+  crossover its folding node looks inductive, and F1 carries the 1.2 pF Miller capacitor.
+  Fix: 0.3 pF from each cascode gate to VSS. 0.6 pF also worked, but at the wake at slow the
+  boosters, charged by 80 nA, were still rising when the clamp released, and code 8 overshot by
+  12.9 LSB in the scratch wake deck (3.0 LSB at 0.3 pF, 3.6 LSB for the first cut).
+- **Loop gain back to 1 dB under unity near 6 MHz (fast, top of the range).** Symptom: the loop
+  bench at fast, buf_in and buf_out extracted, with 8/4 um cascodes and 0.3 pF at their gates:
+  |T| -1.0 dB at 6.3 MHz at 1.07 V (the unboosted first cut: -9 dB at 1.22 V in a scratch
+  run). Cause: at the top of the range the branch current falls to about 0.35 uA at fast, and
+  the inner loop of the output device, the Miller capacitor, F1 and the cascode peaks; the
+  cascode's gate followed F1 there through its own gate capacitance (about as large as the
+  0.3 pF), so F1's impedance rose. Attempts (scratch loop runs, 20 points a decade, peak at
+  fast): sinks at 20 to 24/10 um, -1.8 to -4.7 dB, but 38 to 41 dB at 31 mV; 30 kOhm in series
+  with the Miller capacitor, +10.9 dB; boosters at 3.8/20 um (for their mismatch, see below),
+  +3.2 dB, their gate on F1; cascodes 2/1 um with 0.45 pF, -5.1 dB (loop bench, extracted),
+  but the wake at slow then overshot by 12.5 LSB (entry below). Fix: cascodes 2/1 um, whose gate
+  capacitance is small against the 0.3 pF, so their gates hold at 6 MHz: -3.1 dB at fast, -9.4
+  and -13.9 dB at typ and slow (loop bench, extracted).
+- **Full-scale fall ended in a tail at code 8 (review case TR6).** Symptom: 255 to 8 settled in
+  7.4, 8.1 and 7.7 us (fast, typ, slow) and then drifted -0.19 to -0.26 LSB between 15 and
+  25 us (scratch deck of the analog top, the step bench's sources, first cut). Cause: after the
+  fall pair 2's gate line G2 recovers over some 20 us (from -73 to +21 mV at typ; buf_in's
+  node, which the hand-over entries above also name). Pair 2 idles in triode at code 8 and
+  joins the folding nodes, and with 23 to 37 dB of loop gain the loop passed the slow change
+  on to VOUT. The same G2 recovery is there after the fix. Fix: the loop gain above: the fall
+  settles in 3.9, 4.6 and 5.1 us (fast, typ, slow) and drifts under 0.02 LSB between 15 and
+  25 us (same deck, final circuit).
+- **Wake record stopped at READY's rise (typ, code 8).** Symptom: the wake bench at typ stopped
+  at 29.505 us, READY's rise, with "timestep too small, trouble with node ibias"; codes 178
+  and 255 and the slow corner ran through. Cause: the rppd that tied the then unused VCN port
+  to VSS, with both of its ends at 0 V. Copies of the composed deck ran through with that
+  resistor and the cascode-bias rhigh made ideal, and with the former bias block in place of the
+  new one. Fix: a minimum NMOS tie at first; the port is now gone from the bias block, the
+  buffer and every deck.
+- **Wake overshoot at code 8 above 0.5 LSB at slow.** Symptom: the wake bench at slow (buf_in and
+  buf_out extracted) overshot by 0.62 LSB at code 8 as VOUT first reached the code (9.85 us into
+  the record) and was 0.86 LSB low at 10.5 us (first cut: 1.28 LSB). With 0.45 pF at the
+  cascode gates (the entry above) it overshot by 12.5 LSB. Cause, from a scratch deck's
+  waveforms: at the wake the boosters charge their cascode gates from VSS with 80 nA at slow,
+  and the clamp released before they had settled. Attempts, in a scratch deck of buffer and bias (3.0 LSB there at the time):
+  1. 1 pF from the cascode gate line pc to VDD, which dipped by 70 mV at the release: pc and
+     the booster loads took most of the bias phase to come down, 18.8 LSB.
+  2. The boosters' gates held at VDD in power-down (with MA's source stacked on EN), so that
+     they settle from above: 3.9 LSB.
+  Fix: cascodes of 2/1 um, whose gates add little to the 0.3 pF: 0.002 LSB at code 8 at slow
+  (wake bench, extracted). With the input stage whose G2 follows the input, code 8 overshoots
+  by 1.56 LSB at slow again (signoff run of signoff/nutrad.toml), against 1.28 LSB for the
+  first cut; the row is a stretch and stays open.
+- **INL over mismatch at fast above 0.7 LSB in some samples.** Symptom: linearity bench at fast
+  over the 30 fixed-seed mismatch samples (buf_in and buf_out extracted): INL up to 1.07 LSB,
+  mean 0.49 LSB, 5 samples over 0.7 LSB; the first cut gave up to 1.10 LSB, mean 0.64 LSB and
+  9 samples over 0.7 LSB with the same seeds. Cause, in part: the two boosters' mismatch (1.3 mV
+  sigma between F1 and F2 at 19 um2 each) reaches the loop through pair 2's idle devices, whose
+  conduction changes with the input. With the boosters at 3.8/20 um (four times the area; 8/4 um
+  cascodes at the time) the worst sample fell to 0.74 LSB, but their gate capacitance on F1
+  brought back the peak near 6 MHz (entry above). Open: the worst samples at fast; the string alone (tap INL) reaches
+  0.39 LSB in the same samples.
 
 ## Benches
 - **Timestep too small at the VREF pin.** Symptom: every transient with the string stopped at
@@ -221,6 +320,14 @@ Each: symptom, cause, fix. Runs on the schematic, `signoff sim` at one corner.
   100 ns instead of 20 ns. The CI runs of commits e98445f and f6a5466 then took 30.4 and
   29.6 min. The benches now fill the eight cores to the end, so what is left is CPU time, and
   the margin under 30 min is within the spread between runs.
+
+- **Model bench past 30 minutes.** Symptom: in a whole run with the boosted summing stage the
+  model bench had not finished after signoff's 30 minutes: its deck of codes 173 to 255 was
+  still running, while the two other decks took 419 and 594 s. Run alone at typ with its
+  progress read, that deck had covered 156 of its 228 us after 14 minutes, its time spread
+  over the codes after the first hold. Cause: not found beyond the upper codes' longer Newton
+  work with the boosters; no ringing shows in the wake or step records there. Fix: the upper
+  codes in two decks (173 to 213 and 214 to 255).
 
 ## Sequencer
 - **Gate netlist alone stops at clock edges.** Symptom: benches/seqcheck.sp stopped with
