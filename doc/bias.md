@@ -39,7 +39,7 @@ complement. OFF darkens the output stage. CLAMP pulls VOUT to VSS through a long
 
 ## Power-down
 
-With EN low, NB goes to VSS and PB and VSW to VDD, so no current flows anywhere. An NMOS
-switch on EN in series with each NMOS mirror that faces VDD in power-down cuts its leakage. The
-logic and the power-down switches use minimum NMOS because the kit's lv NMOS leaks more as its
-length grows.
+With EN low, NB goes to VSS and PB and VSW to VDD, so no current flows in the block's own
+branches; a bench current left on flows from IBIAS to VSS. An NMOS switch on EN in series with
+each NMOS mirror that faces VDD in power-down cuts its leakage. The logic and the power-down
+switches use minimum NMOS because the kit's lv NMOS leaks more as its length grows.

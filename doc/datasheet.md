@@ -24,7 +24,7 @@ and 1 MOhm throughout, and nothing is trimmed.
 | DVDD | supply | equal to VDD | wake-up sequencer, kept apart so that the analog current can be measured alone |
 | VSS | ground | 0 V | ground and substrate |
 | VREF | analog input | 1.0 V | top of the string, cut off in power-down |
-| IBIAS | analog input | 200 nA into the pin | bias current, sunk by an NMOS diode |
+| IBIAS | analog input | 200 nA into the pin | bias current, sunk by an NMOS diode; in power-down the pin is held at VSS and sinks the whole bench current, which ipd leaves out, so the source is switched off with PD |
 | D[7:0] | digital input | DVDD levels | code (D0 is the LSB), static CMOS, not latched |
 | PD | digital input | DVDD levels | power-down (high = off) and the sequencer's only reset (see Power-up) |
 | CLK | digital input | DVDD levels, 1 MHz | sequencer clock |
@@ -90,7 +90,7 @@ stretch gates nothing; a project row is the project's own.
 | settle_stretch | the same within 6 us (stretch) | <= 6 us | 5.41 | 5.70 | 2.67 | transistors, step |
 | wake | PD falls to VOUT within 0.5 LSB with READY high | <= 30 us | 27.5 | 27.5 | 27.5 | transistors, wake |
 | iq | current from VDD and VREF, worst of codes 8, 128, 255 | <= 9 uA | 7.90 | | | transistors, iq |
-| ipd | analog power-down current from VDD and VREF | <= 100 nA | | | 61.1 | transistors, ipd |
+| ipd | analog power-down current from VDD and VREF, without the bench current | <= 100 nA | | | 61.1 | transistors, ipd |
 | func_typ, func | whole DAC wakes and converts codes 8, 64, 128, 192, 255, worst error from the endpoint line | <= 1 LSB | 0.142 | 0.273 | 0.568 | transistors, func |
 | model_inl | model INL against transistor INL, worst code 8 to 255 | <= 0.3 LSB | 0.043 | | | model and transistors, model |
 | seq_bench | failed checks of the sequencer's self-checking bench | 0 | 0 | | | RTL and model in Icarus, seq |
