@@ -112,7 +112,10 @@ sets lincheck_top at slow (doc/failures.md, with three attempts at it); code 8 o
 are forward biased by up to 152, 196 and 109 mV (typ, slow, fast), a junction current of 2.4 pA,
 0.02 pA and 235 pA for a lone pair-2 device at that bias (handover bench). The buffer's and
 bias's operating points at typical are in doc/buffer_op.md (`make opt`). The blocks' shortest
-benches at the specification's crossings meet their rows at every crossing (doc/crossings.md).
+benches and the linearity bench, run at each of the specification's crossings (`make
+crossings`, buf_in and buf_out extracted), meet every row there; INL is at most 0.088 LSB, at fast
+transistors and 1.08 V, and 0.067 LSB with the resistors at wcs against fast transistors
+(doc/crossings.md).
 
 `.ci/run` took 29.6 min on 8 cores (1776 s, nothing else running), against an aim of 30 min;
 the run of commit e98445f, with the same benches, took 30.4 min, so the margin is within the
