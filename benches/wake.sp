@@ -14,6 +14,9 @@ rref  vrefs vref 10
 cref  vref 0 100p
 vib   vib 0 {vdd}
 ibias vib ibias {ibias}
+* the source's pin capacitance; with none, the wake record at typ stopped at READY's rise
+* ('timestep too small', node ibias)
+cib   ibias 0 1p
 vpd   pds 0 pwl(0 {vdd} 2u {vdd} 2.01u 0)
 rpd   pds pd 1k
 .include $ROOT/benches/clock.inc

@@ -107,8 +107,10 @@ reverse well-to-source voltage where pair 2 carries current (project row, at lea
 pair 1's least tail voltage. It also prints the least well-to-source voltage over the whole
 range (vbs_all_min_mv), the junction current of a lone pair-2 device at that bias (ijunc_pa)
 and the voltage in power-down (vbs_pd_mv). The step_ho and wake benches find the code where the
-hand-over starts at each corner and step and wake there, and the lincheck bench compares the
-connected top with the lone buffer 27 us after each code step. The loop bench holds the
+hand-over starts at each corner and step and wake there. The wake record at that code runs
+100 us, so that the value it settles to, and not a slow tail, is the one that the wake time is
+judged against (project row wake_ho). The lincheck bench compares the connected top with the
+lone buffer 27 us after each code step. The loop bench holds the
 unity-gain frequency flat across the hand-over. A planted fault swaps the level shifter's two
 devices, so that the replica's source sits above its well and pair 2's wells come out forward
 biased, and the handover row must fail.

@@ -328,6 +328,17 @@ Each: symptom, cause, fix. Runs on the schematic, `signoff sim` at one corner.
   over the codes after the first hold. Cause: not found beyond the upper codes' longer Newton
   work with the boosters; no ringing shows in the wake or step records there. Fix: the upper
   codes in two decks (173 to 213 and 214 to 255).
+- **Wake record stopped at READY's rise once VCN was gone (typ).** Symptom: in `.ci/run` on a
+  clean clone of commit 5f40edf the wake bench at typ, code 178, stopped at 29.505 us, READY's
+  rise, with 'timestep too small, trouble with node ibias'; the whole run before the VCN port
+  was removed had run through. Each of these ran through in copies of that deck cut at 32 us:
+  the VCN tie put back, the 0.3 kOhm rppd between IBIAS and NB replaced by a short, and 1 pF
+  from the IBIAS pin to ground. With the pin and the line made one node the record stopped at
+  the same moment at code 255 instead. Cause: not found; nothing analog moves at READY's rise,
+  and the failing node has the same name in every case, as in the earlier failures at the
+  clamp's release and at READY's rise. Fix in the benches: the bench source's pin
+  capacitance, 1 pF on IBIAS, in the four macro decks (wake, func, iq, ipd); with it codes 8,
+  178 and 255 ran through at typ. A user's deck can meet the same stop.
 
 ## Sequencer
 - **Gate netlist alone stops at clock edges.** Symptom: benches/seqcheck.sp stopped with
