@@ -17,7 +17,7 @@ FIRST, LAST = 8, 255
 # SCHEDULE OF THE DYNAMICS DECK
 # OFF, BIAS, then SETTLE and ON at code 255; a step down and a step up of 0.5 V, a small step
 # of 4 LSB, and back to OFF through the clamp.
-EN_RISE, CLAMP_FALL, OFF_AGAIN, STOP = 2e-6, 8e-6, 46e-6, 50e-6
+EN_RISE, CLAMP_FALL, OFF_AGAIN, STOP = 2e-6, 10e-6, 46e-6, 50e-6
 DOWN_AT, UP_AT, SMALL_AT = 26e-6, 34e-6, 42e-6
 EN = [(0, 0), (EN_RISE, 1), (OFF_AGAIN, 0)]
 CLAMP = [(0, 1), (CLAMP_FALL, 0), (OFF_AGAIN, 1)]

@@ -10,8 +10,8 @@ module seq_check;
 
   parameter int SEED = 1;
 
-  localparam int  N_BIAS   = 6;
-  localparam int  N_SETTLE = 20;
+  localparam int  N_BIAS   = 8;
+  localparam int  N_SETTLE = 18;
   localparam int  EDGE_EN    = 2;                    // PD's release passes two flops
   localparam int  EDGE_CLAMP = EDGE_EN + N_BIAS;
   localparam int  EDGE_READY = EDGE_CLAMP + N_SETTLE;

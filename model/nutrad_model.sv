@@ -1,8 +1,8 @@
 // Real-number model of the Nutrad DAC macro, with the wake-up sequencer's own RTL.
 module nutrad_model #(
     parameter string PARAMS    = "nutrad_model.params",  // file written by the model bench
-    parameter int    N_BIAS    = 6,
-    parameter int    N_SETTLE  = 20,
+    parameter int    N_BIAS    = 8,
+    parameter int    N_SETTLE  = 18,
     parameter real   T_STEP_NS = 10.0,                   // update step of VOUT
     parameter real   V_OS      = 0.0                     // mismatch offset at VOUT (V)
 ) (

@@ -26,8 +26,8 @@ CORNERS = ("typ", "slow", "fast")
 COLOURS = {"typ": "#1f77b4", "slow": "#d62728", "fast": "#2ca02c"}
 SIZE = (8.0, 5.0)    # inches at 100 dpi
 DPI = 100
-N_BIAS = 6           # CLK cycles in BIAS
-N_SETTLE = 20        # CLK cycles in SETTLE
+N_BIAS = 8           # CLK cycles in BIAS
+N_SETTLE = 18        # CLK cycles in SETTLE
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*) = (\S+)\s*$")
 PARAM = re.compile(r"^\.param\s+(\w+)\s*=\s*(\S+)\s*$", re.IGNORECASE)
 

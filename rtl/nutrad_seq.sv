@@ -1,7 +1,7 @@
 // Wake-up sequencer of the Nutrad DAC macro.
 module nutrad_seq #(
-    parameter int N_BIAS   = 6,   // BIAS length in CLK cycles: bias lines settle
-    parameter int N_SETTLE = 20   // SETTLE length in CLK cycles: full-scale rise and settling
+    parameter int N_BIAS   = 8,   // BIAS length in CLK cycles: bias lines settle
+    parameter int N_SETTLE = 18   // SETTLE length in CLK cycles: full-scale rise and settling
 ) (
     input  logic CLK,    // bench clock (1 MHz nominal)
     input  logic PD,     // power-down, high = off; asynchronous reset of every flop

@@ -62,13 +62,13 @@ def test_slew_and_wake(testbench, tmp_path):
     t, vout, ready, pd, idd = columns(tmp_path / "model_wake.dat")
     fall = t[np.argmax(pd < 0.5)]
     rise = t[np.argmax(ready > 0.5)]
-    # synchroniser (to the edge at 5.5 us, then 6.5 us), 6 cycles in BIAS, 20 in SETTLE
+    # synchroniser (to the edge at 5.5 us, then 6.5 us), 8 cycles in BIAS, 18 in SETTLE
     assert rise - fall == pytest.approx(27.5e-6, abs=20e-9)
     assert np.all(idd[pd > 0.5] == pytest.approx(2e-9))
     assert np.all(idd[ready > 0.5] == pytest.approx(8e-6))
     bias = (t > fall + 2e-6) & (t < fall + 7e-6)
     assert np.all(idd[bias] == pytest.approx(4e-6))
-    assert np.all(vout[t < fall + 7.4e-6] == 0.0)
+    assert np.all(vout[t < fall + 9.4e-6] == 0.0)
     assert vout[-1] == pytest.approx(expected(np.array([255]), 1.0)[0], abs=1e-9)
 
 

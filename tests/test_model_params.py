@@ -23,11 +23,11 @@ TAU_SMALL = 0.25 * US       # UGF 636.6 kHz
 TAU_CLAMP = 0.4 * US
 
 # Supply current through the modes: a 1 uA start and a 9 uA hump in BIAS lie outside the
-# windows. Over SETTLE (8 to 20 us) the mean is (8.35 + 84 + 9.95 + 23.7) uA us / 12 us.
+# windows. Over SETTLE (10 to 20 us) the mean is (8.35 + 60 + 9.95 + 23.7) uA us / 10 us.
 CURRENT = [(0, 1e-6), (0.4, 1e-6), (0.5, 3e-9), (2.0, 3e-9), (2.1, 9e-6), (5.9, 9e-6),
-           (6.0, 4.7e-6), (8.0, 4.7e-6), (9.0, 12e-6), (16.0, 12e-6), (17.0, 7.9e-6),
+           (6.0, 4.7e-6), (10.0, 4.7e-6), (11.0, 12e-6), (16.0, 12e-6), (17.0, 7.9e-6),
            (20.0, 7.9e-6), (20.1, 9.5e-6), (46.0, 9.5e-6), (46.1, 3e-9), (50.0, 3e-9)]
-IDD = {"idd_off_a": 3e-9, "idd_bias_a": 4.7e-6, "idd_settle_a": 10.5e-6, "idd_on_a": 7.9e-6}
+IDD = {"idd_off_a": 3e-9, "idd_bias_a": 4.7e-6, "idd_settle_a": 10.2e-6, "idd_on_a": 7.9e-6}
 
 
 def deck_names():
@@ -58,7 +58,7 @@ def grid(dt=10e-9, stop=50 * US):
 def dynamics_record(t=None, slew_up=SLEW_UP, slew_down=SLEW_DOWN, tau_small=TAU_SMALL,
                     tau_clamp=TAU_CLAMP, clamp_delay=0.0):
     """VOUT and the supply current as the deck runs: 0 V through OFF and BIAS, up to code 255
-    at 8 us, 192 at 20 us, ramps down and up at the two slew rates, a single-pole small step
+    at 10 us, 192 at 20 us, ramps down and up at the two slew rates, a single-pole small step
     to 196, and an exponential fall from the OFF edge at 46 us (plus clamp_delay)."""
     t = grid() if t is None else t
     off = mp.OFF_AGAIN + clamp_delay
@@ -425,7 +425,7 @@ def test_parameter_file_written(folder):
     values = {words[0]: float(words[1]) for words in lines if words[0] not in ("tap", "buf")}
     assert values["vref_table_v"] == 1.0
     assert values["slew_up_v_per_s"] == pytest.approx(SLEW_UP, rel=1e-4)
-    assert values["idd_settle_a"] == pytest.approx(10.5e-6, rel=1e-6)
+    assert values["idd_settle_a"] == pytest.approx(10.2e-6, rel=1e-6)
     assert sum(words[0] == "tap" for words in lines) == 248
     assert sum(words[0] == "buf" for words in lines) == 986
 

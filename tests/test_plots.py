@@ -147,8 +147,8 @@ def test_mode_windows_from_ready_and_the_clock_count(tmp_path):
     assert list(windows) == ["OFF", "BIAS", "SETTLE", "ON"]
     bounds = {mode: (start * 1e6, end * 1e6) for mode, (start, end) in windows.items()}
     assert bounds["OFF"] == pytest.approx((0.0, 3.5), abs=0.011)
-    assert bounds["BIAS"] == pytest.approx((3.5, 9.5), abs=0.011)
-    assert bounds["SETTLE"] == pytest.approx((9.5, 29.5), abs=0.011)
+    assert bounds["BIAS"] == pytest.approx((3.5, 11.5), abs=0.011)
+    assert bounds["SETTLE"] == pytest.approx((11.5, 29.5), abs=0.011)
     assert bounds["ON"] == pytest.approx((29.5, 50.0), abs=0.011)
 
 

@@ -268,6 +268,16 @@ Each: symptom, cause, fix. Runs on the schematic, `signoff sim` at one corner.
   cascodes at the time) the worst sample fell to 0.74 LSB, but their gate capacitance on F1
   brought back the peak near 6 MHz (entry above). Open: the worst samples at fast; the string alone (tap INL) reaches
   0.39 LSB in the same samples.
+- **Wake overshoot of 21 LSB at code 8 at slow with 1 pF on IBIAS.** Symptom: in `.ci/run` on
+  a clean clone of commit 1c90646 every row passed, but the wake at slow overshot by 21.0 LSB at
+  code 8 (1.56 LSB in the run without the pin capacitance) and by 0.75 LSB at the hand-over
+  code. Cause, from a wake deck at slow with the bias nodes saved: the bench current charges
+  the NMOS line's gates, the PMOS line follows, and only then do the boosters charge their
+  0.3 pF gates at 0.1 uA; with the pin's 1 pF the line came up about 1 us later, and at the
+  clamp's release (6 cycles after EN) the boosters' gates were 0.37 V short of their 0.66 V,
+  so F1 and O1 were off their levels as the loop took over. Fix: N_BIAS 8 and N_SETTLE 18, so
+  the clamp releases 2 us later and READY stays at 27.5 us; the same deck then shows no
+  overshoot at code 8. The model's dynamics deck releases its clamp 8 us after EN to match.
 
 ## Benches
 - **Timestep too small at the VREF pin.** Symptom: every transient with the string stopped at

@@ -18,8 +18,8 @@ its corners are real.
 
 | parameter | default | meaning |
 |---|---|---|
-| N_BIAS | 6 | CLK cycles in BIAS, for the bias lines to settle |
-| N_SETTLE | 20 | CLK cycles in SETTLE, for a full-scale rise and settling |
+| N_BIAS | 8 | CLK cycles in BIAS, for the bias lines and the summing stage's boosters to settle |
+| N_SETTLE | 18 | CLK cycles in SETTLE, for a full-scale rise and settling |
 
 ## States
 
@@ -45,14 +45,17 @@ after CLAMP falls. With the default counts at 1 MHz, READY comes 27 us to 28 us 
 One counter, as narrow as the larger count allows, times BIAS and then SETTLE. It holds in OFF
 and ON, so once READY is high nothing but the clock toggles.
 
+N_BIAS must cover the start of the bias chain at the slowest corner. With EN the bench
+current charges the NMOS line (about 770 um2 of gate), then the PMOS line comes up and the summing
+stage's boosters charge their 0.3 pF gates at 0.1 uA. At slow, with 1 pF on the IBIAS pin, the
+boosters' gates were still 0.37 V short of their level when the clamp released after 6 cycles,
+and code 8 overshot by 21 LSB; after 8 cycles they are settled and the overshoot is gone (a
+wake deck of the macro at slow with those nodes saved).
+
 N_SETTLE must cover the slowest wake-up at the slowest corner with margin, because READY is
 defined as VOUT within 0.5 LSB of the code held since release. The wake bench checks this at
-the moment READY rises. The slowest case is not full scale but the code at the start of the
-buffer's hand-over, where VOUT keeps a slow tail. At slow it entered the 0.5 LSB band 25.4 us
-after PD fell in an earlier wake bench run, with the 1.5 pF Miller capacitor, so N_SETTLE went
-from 14 to 20 (READY at 27.5 us, inside the 30 us row). In the CI run of commit bdce3b1
-(buf_in and buf_out extracted) it stays in the band of its level at 50 us from 25.9 us on
-(code 130), against 17.3 us at code 255 and 11.3 us at code 8, read from the wake records.
+the moment READY rises, on a record long enough to settle at the code where the buffer's
+hand-over starts. The two counts together keep READY 27.5 us after PD falls.
 
 ## Power-up
 
@@ -146,7 +149,7 @@ and the stock ring around the core takes most of that area.
 ## Verification
 
 The seqcheck bench runs the gate netlist alone at every corner. Project rows hold EN, CLAMP and
-READY to their counts (one to two, 7 to 8 and 27 to 28 clock periods after PD falls) and the
+READY to their counts (one to two, 9 to 10 and 27 to 28 clock periods after PD falls) and the
 return to OFF to within 10 ns of PD rising. The stock flow's rows are described above.
 
 The command bench `seq` runs two Icarus testbenches, and its figures are judged at typical
