@@ -11,10 +11,11 @@ driven at its wells, and a replica holds that pair's wells a fixed reverse bias 
 sources. Targets: 1 LSB INL from 31 mV to 996 mV, under 9 uA, wake-up within 30 us.
 
 **State: the whole specification is built; not yet signed off.** The whole DAC with its
-sequencer wakes and converts within 0.6 LSB at every corner, the real-number model matches the
+sequencer wakes and converts within 0.23 LSB at every corner, the real-number model matches the
 transistors within the model row, the sequencer passes its own benches and goes through the
-stock flow with no violation, and four planted faults are caught. One project row is missed at
-slow and one extraction gap stands in for a tool's limit; see the table and `signoff/pending`.
+stock flow with no violation, and four planted faults are caught. Every row, the project's
+rows included, is met at every corner. One extraction gap stands in for a tool's limit, and
+the CI run took longer than its 30 minute aim; both are in `signoff/pending`.
 The datasheet is `doc/datasheet.md`.
 
 ## Block diagram
@@ -59,93 +60,88 @@ junction of the drawn input wells (42 and 62 fF) stands in the parent `spice/buf
 
 | cell | area | DRC | LVS | input n-wells |
 |---|---|---|---|---|
-| buf_in | 2799 um2 | 0 errors | match | INP 154 um2: 30.7 fF of extracted wiring plus 42 fF of junction (estimate); INN 214 um2: 39.2 fF plus 62 fF |
-| buf_out | 3410 um2 | 0 errors | match | |
+| buf_in | 8763 um2 | 0 errors | match | INP 154 um2: 55.8 fF of extracted wiring (8.2 fF of it to VSS) plus 42 fF of junction (estimate); INN 214 um2: 41.6 fF (3.7 fF to VSS) plus 62 fF |
+| buf_out | 3339 um2 | 0 errors | match | |
 
 Areas from the CI run below; the well figures from the drawn wells of the same layout scripts
 (`make layout` prints them) and one extraction by signoff (doc/layout.md).
 
 ## Results
 
-Every figure is from `.ci/run` on a clean clone of commit f6a5466 on 2026-12-25 (`signoff run`
+Every figure is from `.ci/run` on a clean clone of commit c57e8c8 on 2026-12-27 (`signoff run`
 whole, its spec/values.csv, with the locked limits compared), with buf_in and buf_out extracted
 and the other blocks as schematics (signoff labels such rows "on the schematic"); the model's
 row compares the model with those transistors. DNL and offset are over 30 fixed-seed mismatch
-samples at typ. The CI run of commit e98445f gave the same figures, and so did that of commit
-bdce3b1 (same circuits) in every row that both runs have. The full table, with every project
-row, is in doc/datasheet.md.
+samples at typ. The full table, with every project row, is in doc/datasheet.md.
 
 | row | limit | typ | slow | fast | bench | status |
 |---|---|---|---|---|---|---|
-| inl (LSB) | <= 1 | 0.147 | 0.123 | 0.532 | linearity | met |
-| dnl (LSB, worst of 30 samples) | <= 1 | 0.054 | | | linearity | met |
-| offset sigma (mV, 30 samples) | <= 6 | 3.70 | | | offset | met |
-| ugf_flat (%) | <= 20 | 6.9 | 18.6 | 11.7 | loop | met (10 % stretch met at typ) |
-| pm (deg) | >= 55 | 75.3 | 76.4 | 76.2 | loop | met |
-| settle (us) | <= 15 | 5.41 | 5.70 | 2.67 | step | met (6 us stretch met too) |
+| inl (LSB) | <= 1 | 0.016 | 0.005 | 0.050 | linearity | met |
+| dnl (LSB, worst of 30 samples) | <= 1 | 0.076 | | | linearity | met |
+| offset sigma (mV, 30 samples) | <= 6 | 3.92 | | | offset | met |
+| ugf_flat (%) | <= 20 | 9.7 | 18.5 | 11.7 | loop | met (10 % stretch met at typ) |
+| pm (deg) | >= 55 | 80.4 | 81.9 | 77.9 | loop | met |
+| settle (us) | <= 15 | 4.07 | 4.08 | 3.25 | step | met (6 us stretch met too) |
 | wake (us) | <= 30 | 27.5 | 27.5 | 27.5 | wake | met |
-| iq (uA, worst of codes 8, 128, 255) | <= 9 | 7.90 | | | iq | met |
-| ipd (nA) | <= 100 | | | 61.1 | ipd | met |
-| func_typ (LSB) | <= 1 | 0.142 | | | func | met |
-| func (LSB) | <= 1 | 0.142 | 0.273 | 0.568 | func | met |
-| model_inl (LSB) | <= 0.3 | 0.040 | | | model | met |
-| seq_bench (failed checks) | 0 | 0 of 2079 | | | seq | met |
+| iq (uA, worst of codes 8, 128, 255) | <= 9 | 7.52 | | | iq | met |
+| ipd (nA) | <= 100 | | | 31.5 | ipd | met |
+| func_typ (LSB) | <= 1 | 0.164 | | | func | met |
+| func (LSB) | <= 1 | 0.164 | 0.227 | 0.164 | func | met |
+| model_inl (LSB) | <= 0.3 | 0.024 | | | model | met |
+| seq_bench (failed checks) | 0 | 0 of 2081 | | | seq | met |
 | seq_reset (unknown bits) | 0 | 0 | | | seq | met |
-| flow_setup, flow_hold (ns) | >= 0 | 98.6, 0.196 | | | flow | met |
+| flow_setup, flow_hold (ns) | >= 0 | 98.6, 0.199 | | | flow | met |
 | flow_drc (violations) | 0 | 0 | | | flow | met |
-| handover_vbs (mV, project) | >= 0 | 79.6 | 47.6 | 122.7 | handover | met |
-| wake_ready_err (LSB, project) | <= 0.5 | 0.164 | 0.006 | 0.019 | wake | met |
-| step_ho_settle (us, project) | <= 15 | 2.89 | 3.16 | 3.22 | step_ho | met |
-| step_start (mV, project) | 490 to 510 | 498.6 | 498.7 | 498.3 | step | met |
-| lincheck_top (LSB, project) | <= 0.05 | 0.026 | 0.260 | 0.021 | lincheck | missed at slow, pending |
+| handover_vbs (mV, project) | >= 0 | 131.6 | 90.8 | 188.7 | handover | met |
+| wake_ready_err (LSB, project) | <= 0.5 | 0.0001 | 0.0001 | 0.0001 | wake | met |
+| wake_ho (us, project) | <= 30 | 27.5 | 27.5 | 27.5 | wake | met |
+| step_ho_settle (us, project) | <= 15 | 3.30 | 2.26 | 3.89 | step_ho | met |
+| step_start (mV, project) | 490 to 510 | 499.7 | 499.7 | 499.4 | step | met |
+| lincheck_top (LSB, project) | <= 0.05 | 0.002 | 0.004 | 0.013 | lincheck | met |
 | seq_ready (us, project, gate netlist) | 27 to 28 | 27.50 | 27.50 | 27.50 | seqcheck | met (seq_enable, seq_clamp, seq_off met too) |
+| inl_fast_res_wcs (LSB, project, crossing) | <= 1 | | | 0.067 | linearity | met (ff, 1.32 V, 85 C, resistors wcs) |
 
 The flow's slack is the worst over its own slow and fast Liberty corners with a 5 % derate.
-Four planted faults are caught in that run: swap_level_shifter (handover_vbs, -71.8 mV),
-tree_levels_reversed (step_start, 3.0 mV), one_flop_synchroniser (seq_bench, 39 failed checks)
+Four planted faults are caught in that run: swap_level_shifter (handover_vbs, -90.4 mV),
+tree_levels_reversed (step_start, 3.6 mV), one_flop_synchroniser (seq_bench, 39 failed checks)
 and, in signoff/buf_out.toml, sink_tie_strip (the LU.b measure of `make layout`).
 
-Wake overshoot (stretch, project): 1.34, 3.59 and 0.45 LSB (typ, slow, fast). At typ and slow
-the worst is at the code where the hand-over starts (178 and 130), from the slow tail that also
-sets lincheck_top at slow (doc/failures.md, with three attempts at it); code 8 overshoots by
-0.99, 1.28 and 0.45 LSB, and code 255 by under 0.001 LSB. Below the hand-over pair 2's wells
-are forward biased by up to 152, 196 and 109 mV (typ, slow, fast), a junction current of 2.4 pA,
-0.02 pA and 235 pA for a lone pair-2 device at that bias (handover bench). The buffer's and
-bias's operating points at typical are in doc/buffer_op.md (`make opt`). The blocks' shortest
-benches and the linearity bench, run at each of the specification's crossings (`make
-crossings`, buf_in and buf_out extracted), meet every row there; INL is at most 0.088 LSB, at fast
-transistors and 1.08 V, and 0.067 LSB with the resistors at wcs against fast transistors
-(doc/crossings.md).
+Wake overshoot (stretch, project): 0.0004, 0.165 and 0.0002 LSB (typ, slow, fast), met at
+every corner. The worst is at slow at the code where the hand-over starts (131); codes 8 and 255
+overshoot by under 0.001 LSB at every corner. Below the hand-over pair 2's wells are forward
+biased by up to 165, 220 and 106 mV (typ, slow, fast), a junction current of 3.1 pA, 0.03 pA
+and 220 pA for a lone pair-2 device at that bias (handover bench). The buffer's and bias's
+operating points at typical are in doc/buffer_op.md (`make opt`). The blocks' shortest benches
+and the linearity bench, run at each of the specification's crossings (`make crossings`, buf_in
+and buf_out extracted), meet every row there; INL is at most 0.088 LSB, at fast transistors
+and 1.08 V (doc/crossings.md).
 
-`.ci/run` took 29.6 min on 8 cores (1776 s, nothing else running), against an aim of 30 min;
-the run of commit e98445f, with the same benches, took 30.4 min, so the margin is within the
-spread between runs. `signoff run
-signoff/nutrad.toml` took 29.5 min of it, its faults 58 s. Time per run of each bench in that
-run, as wall time from its deck to its last output while the benches shared the eight cores (a
-wake run is three ngspice side by side, one a code; a model run up to six):
+`.ci/run` took 44.7 min on 8 cores (2683 s, nothing else running), against an aim of 30 min
+(`ci_time` in `signoff/pending`); `signoff run signoff/nutrad.toml` took 44.3 min of it, its
+faults 72 s. The CI run of commit f6a5466 took 29.6 min; every bench took longer here, the
+sequencer's flow bench, with no ngspice in it, 226 s against 148 s. Time per run of each bench
+in that run, as wall time from its deck to its last output while the benches shared the eight
+cores (a wake run is three ngspice side by side, one a code; a model run up to seven):
 
 | bench | runs | each | sum |
 |---|---|---|---|
-| func | 3 | 1012 to 1066 s | 3109 s |
-| wake | 3 | 893 to 994 s | 2862 s |
-| linearity | 33 | 53 to 125 s | 2353 s |
-| iq | 1 | 1074 s | 1074 s |
-| ipd | 1 | 1036 s | 1036 s |
-| seqcheck | 3 | 294 to 314 s | 912 s |
-| lincheck | 3 | 247 to 286 s | 806 s |
-| model | 1 | 487 s | 487 s |
-| loop | 3 | 17 to 208 s | 243 s |
-| offset | 30 | 5 to 7 s | 182 s |
-| flow | 1 | 148 s | 148 s |
-| step_ho | 3 | 34 to 44 s | 115 s |
-| seq | 1 | 101 s | 101 s |
-| step | 3 | 24 to 36 s | 84 s |
-| handover | 3 | 3 to 10 s | 20 s |
+| func | 3 | 1441 to 1532 s | 4504 s |
+| wake | 3 | 1336 to 1559 s | 4406 s |
+| linearity | 33 | 82 to 185 s | 3594 s |
+| iq | 1 | 1482 s | 1482 s |
+| ipd | 1 | 1387 s | 1387 s |
+| seqcheck | 3 | 375 to 414 s | 1177 s |
+| lincheck | 3 | 291 to 393 s | 1067 s |
+| model | 1 | 749 s | 749 s |
+| loop | 3 | 67 to 558 s | 700 s |
+| offset | 30 | 7 to 17 s | 314 s |
+| flow | 1 | 226 s | 226 s |
+| seq | 1 | 158 s | 158 s |
+| step | 3 | 30 to 50 s | 127 s |
+| step_ho | 3 | 35 to 42 s | 116 s |
+| handover | 3 | 8 to 14 s | 29 s |
 
-Alone, one ngspice thread takes about 2.4 min for the first 10 us of a macro transient (the
-wake at typ, clock running) and 46 s for the string-and-tree sweep at typ (5305 Newton
-iterations for 248 codes, 92 % of it in loading the devices). The model bench's transistor
-decks took 894 to 918 s of CPU alone at typ and 1406 s in the CI run.
+The model bench's four transistor decks took 2301 s of ngspice analysis time in that run.
 
 ## Set-up
 

@@ -11,7 +11,7 @@ PMIC from a bench-supplied 1.0 V.
 Every figure below names its run and says whether it comes from transistors (buf_in and buf_out
 from their extracted layouts with capacitance, the string, tree, fold and bias as schematics,
 the sequencer as its gate netlist) or from the real-number model. "The CI run" is `.ci/run` on a
-clean clone of commit f6a5466 on 2026-12-25 (`signoff run` on every configuration). Corners:
+clean clone of commit c57e8c8 on 2026-12-27 (`signoff run` on every configuration). Corners:
 typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -20 C, resistors and capacitors wcs) and fast (ff,
 1.32 V, 85 C, bcs), each with VREF = 1.0 V, IBIAS = 200 nA and a 1 MHz clock. The load is 5 pF
 and 1 MOhm throughout, and nothing is trimmed.
@@ -40,8 +40,8 @@ bias network and the string, and CLAMP holds VOUT softly at ground with the outp
 |---|---|---|---|---|---|---|
 | OFF | PD high, asynchronously, from any mode | 0 | 1 | 0 | cut from VREF | softly grounded |
 | BIAS | PD low, at the second rising CLK edge | 1 | 1 | 0 | on | held at ground, output stage off |
-| SETTLE | 6 CLK cycles in BIAS | 1 | 0 | 0 | on | rises to the code's value |
-| ON | 20 CLK cycles in SETTLE | 1 | 0 | 1 | on | valid |
+| SETTLE | 8 CLK cycles in BIAS | 1 | 0 | 0 | on | rises to the code's value |
+| ON | 18 CLK cycles in SETTLE | 1 | 0 | 1 | on | valid |
 
 At 1 MHz READY rises 27 us to 28 us after PD falls. Once READY is high, a later code change
 settles with READY held high, because the sequencer does not watch D[7:0].
@@ -61,14 +61,14 @@ the CI run).
 | interval | limit | typ | slow | fast |
 |---|---|---|---|---|
 | PD falls to EN rises (two-flop synchroniser) | 1 to 2 us | 1.501 | 1.502 | 1.501 |
-| PD falls to CLAMP falls (synchroniser plus N_BIAS = 6 periods) | 7 to 8 us | 7.501 | 7.502 | 7.501 |
-| PD falls to READY rises (plus N_SETTLE = 20 periods) | 27 to 28 us | 27.50 | 27.50 | 27.50 |
-| PD rises to OFF, with no clock edge | at most 10 ns | 1.49 ns | 2.69 ns | 0.97 ns |
+| PD falls to CLAMP falls (synchroniser plus N_BIAS = 8 periods) | 9 to 10 us | 9.501 | 9.502 | 9.501 |
+| PD falls to READY rises (plus N_SETTLE = 18 periods) | 27 to 28 us | 27.50 | 27.50 | 27.50 |
+| PD rises to OFF, with no clock edge | at most 10 ns | 1.49 ns | 2.70 ns | 0.97 ns |
 
 PD may be asserted at any time, for any length. A pulse shorter than a clock period still sends
 the macro to OFF and starts a full wake-up (seq bench). The block goes through the stock
 OpenROAD flow on its own with no routing violation, and its worst slack with a 5 % derate is
-98.6 ns (setup) and 0.196 ns (hold) over the flow's slow and fast Liberty corners
+98.6 ns (setup) and 0.199 ns (hold) over the flow's slow and fast Liberty corners
 (doc/seq.md).
 
 ## Electrical characteristics
@@ -80,48 +80,48 @@ stretch gates nothing; a project row is the project's own.
 
 | row | quantity | limit | typ | slow | fast | source, bench |
 |---|---|---|---|---|---|---|
-| inl | INL, endpoint fit over codes 8 to 255 | <= 1 LSB | 0.147 | 0.123 | 0.532 | transistors, linearity |
-| dnl | DNL, worst code of the worst sample | <= 1 LSB | 0.054 | | | transistors, linearity |
-| offset | output offset at code 192, sigma | <= 6 mV | 3.70 | | | transistors, offset |
-| ugf_flat | UGF, largest deviation from its value at 0.5 V over 0.05 V to VDD - 0.05 V | <= 20 % | 6.9 | 18.6 | 11.7 | transistors, loop |
-| ugf_flat_stretch | the same within 10 % at typ (stretch) | <= 10 % | 6.9 | | | transistors, loop |
-| pm | phase margin, least over the same range | >= 55 deg | 75.3 | 76.4 | 76.2 | transistors, loop |
-| settle | code step 64 to 192, settled to 0.5 LSB | <= 15 us | 5.41 | 5.70 | 2.67 | transistors, step |
-| settle_stretch | the same within 6 us (stretch) | <= 6 us | 5.41 | 5.70 | 2.67 | transistors, step |
+| inl | INL, endpoint fit over codes 8 to 255 | <= 1 LSB | 0.016 | 0.005 | 0.050 | transistors, linearity |
+| dnl | DNL, worst code of the worst sample | <= 1 LSB | 0.076 | | | transistors, linearity |
+| offset | output offset at code 192, sigma | <= 6 mV | 3.92 | | | transistors, offset |
+| ugf_flat | UGF, largest deviation from its value at 0.5 V over 0.05 V to VDD - 0.05 V | <= 20 % | 9.7 | 18.5 | 11.7 | transistors, loop |
+| ugf_flat_stretch | the same within 10 % at typ (stretch) | <= 10 % | 9.7 | | | transistors, loop |
+| pm | phase margin, least over the same range | >= 55 deg | 80.4 | 81.9 | 77.9 | transistors, loop |
+| settle | code step 64 to 192, settled to 0.5 LSB | <= 15 us | 4.07 | 4.08 | 3.25 | transistors, step |
+| settle_stretch | the same within 6 us (stretch) | <= 6 us | 4.07 | 4.08 | 3.25 | transistors, step |
 | wake | PD falls to VOUT within 0.5 LSB with READY high | <= 30 us | 27.5 | 27.5 | 27.5 | transistors, wake |
-| iq | current from VDD and VREF, worst of codes 8, 128, 255 | <= 9 uA | 7.90 | | | transistors, iq |
-| ipd | analog power-down current from VDD and VREF, without the bench current | <= 100 nA | | | 61.1 | transistors, ipd |
-| func_typ, func | whole DAC wakes and converts codes 8, 64, 128, 192, 255, worst error from the endpoint line | <= 1 LSB | 0.142 | 0.273 | 0.568 | transistors, func |
-| model_inl | model INL against transistor INL, worst code 8 to 255 | <= 0.3 LSB | 0.043 | | | model and transistors, model |
+| iq | current from VDD and VREF, worst of codes 8, 128, 255 | <= 9 uA | 7.52 | | | transistors, iq |
+| ipd | analog power-down current from VDD and VREF, without the bench current | <= 100 nA | | | 31.5 | transistors, ipd |
+| func_typ, func | whole DAC wakes and converts codes 8, 64, 128, 192, 255, worst error from the endpoint line | <= 1 LSB | 0.164 | 0.227 | 0.164 | transistors, func |
+| model_inl | model INL against transistor INL, worst code 8 to 255 | <= 0.3 LSB | 0.024 | | | model and transistors, model |
 | seq_bench | failed checks of the sequencer's self-checking bench | 0 | 0 | | | RTL and model in Icarus, seq |
 | seq_reset | sequencer output bits unknown after PD | 0 | 0 | | | RTL and gate netlist in Icarus, seq |
 | flow_setup | worst setup slack, slow and fast Liberty, 5 % derate | >= 0 ns | 98.6 | | | routed block, flow |
-| flow_hold | worst hold slack, the same | >= 0 ns | 0.196 | | | routed block, flow |
+| flow_hold | worst hold slack, the same | >= 0 ns | 0.199 | | | routed block, flow |
 | flow_drc | detailed-routing violations | 0 | 0 | | | routed block, flow |
 | seq_enable (project) | PD falls to EN rises | 1 to 2 us | 1.501 | 1.502 | 1.501 | gate netlist, seqcheck |
-| seq_clamp (project) | PD falls to CLAMP falls | 7 to 8 us | 7.501 | 7.502 | 7.501 | gate netlist, seqcheck |
+| seq_clamp (project) | PD falls to CLAMP falls | 9 to 10 us | 9.501 | 9.502 | 9.501 | gate netlist, seqcheck |
 | seq_ready (project) | PD falls to READY rises | 27 to 28 us | 27.50 | 27.50 | 27.50 | gate netlist, seqcheck |
-| seq_off (project) | PD rises to OFF, no clock edge | <= 10 ns | 1.49 | 2.69 | 0.97 | gate netlist, seqcheck |
-| lincheck_top (project) | linearity bench's composition against the connected top, codes 8, 64, 128, 192, 255 | <= 0.05 LSB | 0.026 | **0.260** | 0.021 | transistors, lincheck |
-| step_ho_settle (project) | code step from 64 to the start of the buffer's hand-over, settled to 0.5 LSB | <= 15 us | 2.89 | 3.16 | 3.22 | transistors, step_ho |
-| handover_vbs (project) | pair 2's least reverse well-source bias where it carries over about 5 % of the tail | >= 0 mV | 79.6 | 47.6 | 122.7 | transistors, handover |
-| step_start (project) | the 64 to 192 step's height | 490 to 510 mV | 498.6 | 498.7 | 498.3 | transistors, step |
-| wake_ready_err (project) | VOUT's error from final when READY rises, codes 255, 8 and the hand-over code | <= 0.5 LSB | 0.164 | 0.006 | 0.019 | transistors, wake |
-| wake_overshoot (project, stretch) | VOUT's overshoot during wake-up | <= 0.5 LSB | **1.34** | **3.59** | 0.45 | transistors, wake |
-| inwell_vbs (buf_in) | pair 2's least reverse well-source bias, extracted buf_in in the buffer | >= 0 mV | 79.6 | 47.6 | 122.7 | transistors, inwell (signoff/buf_in.toml) |
+| seq_off (project) | PD rises to OFF, no clock edge | <= 10 ns | 1.49 | 2.70 | 0.97 | gate netlist, seqcheck |
+| lincheck_top (project) | linearity bench's composition against the connected top, codes 8, 64, 128, 192, 255 | <= 0.05 LSB | 0.002 | 0.004 | 0.013 | transistors, lincheck |
+| step_ho_settle (project) | code step from 64 to the start of the buffer's hand-over, settled to 0.5 LSB | <= 15 us | 3.30 | 2.26 | 3.89 | transistors, step_ho |
+| handover_vbs (project) | pair 2's least reverse well-source bias where it carries over about 5 % of the tail | >= 0 mV | 131.6 | 90.8 | 188.7 | transistors, handover |
+| step_start (project) | the 64 to 192 step's height | 490 to 510 mV | 499.7 | 499.7 | 499.4 | transistors, step |
+| wake_ready_err (project) | VOUT's error from final when READY rises, codes 255, 8 and the hand-over code | <= 0.5 LSB | 0.0001 | 0.0001 | 0.0001 | transistors, wake |
+| wake_ho (project) | wake-up at the hand-over code (178, 131 and 231), judged against the value that its 100 us record settles to | <= 30 us | 27.5 | 27.5 | 27.5 | transistors, wake |
+| wake_overshoot (project, stretch) | VOUT's overshoot during wake-up, codes 255, 8 and the hand-over code | <= 0.5 LSB | 0.0004 | 0.165 | 0.0002 | transistors, wake |
+| inwell_vbs (buf_in) | pair 2's least reverse well-source bias, extracted buf_in in the buffer | >= 0 mV | 131.6 | 90.8 | 188.7 | transistors, inwell (signoff/buf_in.toml) |
 | outswing_cc (buf_out) | Miller capacitance with its wiring, extracted | 1.0 to 1.4 pF | 1.21 | 1.33 | 1.09 | extracted buf_out, outswing (signoff/buf_out.toml) |
+| inl_fast_res_wcs (crossing) | INL as the inl row, at ff, 1.32 V, 85 C with the resistors at wcs | <= 1 LSB | | | 0.067 | transistors, linearity (signoff/crossing.toml) |
 
-Bold figures miss their limit. lincheck_top misses at slow: near the start of the buffer's
-hand-over, pair 2's gate line comes back slowly after a large step and draws the tap low
-through the tree's resistance, and three recorded attempts at it broke other rows
-(doc/failures.md). The same slow tail sets the wake overshoot. Both stand in
-`signoff/pending`. The extraction gives no n-well junction, so the input wells' junction is an
-estimate carried in the schematic (a 'tool:' row in `signoff/pending`).
+No figure misses its limit; a missed one would be in bold. The wake overshoot's worst, 0.165 LSB
+at slow, is at the hand-over code; codes 8 and 255 overshoot by under 0.001 LSB at every corner.
+The extraction gives no n-well junction, so the input wells' junction is an estimate carried in
+the schematic (a 'tool:' row in `signoff/pending`).
 
 ## Curves
 
 Drawn by `make plots` (doc/plots.md), from transistor runs with buf_in and buf_out extracted,
-sources at commit 7c82d7a (the circuits of the CI run).
+sources at commit c57e8c8 (the circuits of the CI run).
 
 ![INL and DNL against code](inl_dnl.png)
 
@@ -135,8 +135,9 @@ sources at commit 7c82d7a (the circuits of the CI run).
 
 ![Output noise density at code 128](noise.png)
 
-Current per mode at typ, from the wake record at code 255 (VDD and VREF together): OFF 0.6 nA,
-BIAS 3.14 uA, SETTLE 7.87 uA, ON 7.90 uA; at code 8 the buffer draws less, 5.46 uA in ON.
+Current per mode at typ, from the wake record at code 255 (VDD and VREF together): OFF 1.86 nA
+(before EN's edge; doc/plots.md), BIAS 3.10 uA, SETTLE 7.58 uA, ON 7.52 uA; at code 8 the buffer
+draws less, 5.25 uA in ON.
 
 ## Noise
 
@@ -146,28 +147,28 @@ of the clock or of large-signal behaviour is in it.
 
 | figure | value |
 |---|---|
-| output density at 1 kHz | 1143 nV/rtHz |
-| output density at 100 kHz | 407 nV/rtHz |
-| output, integrated 10 Hz to 1 MHz | 375 uV rms (0.096 LSB) |
+| output density at 1 kHz | 1299 nV/rtHz |
+| output density at 100 kHz | 391 nV/rtHz |
+| output, integrated 10 Hz to 1 MHz | 331 uV rms (0.085 LSB) |
 
 ## Model
 
 `model/nutrad_model.sv` is a real-number SystemVerilog model for chip simulation (doc/model.md).
 Its tables and constants come from block runs of the transistors at the corner of the run that
 makes its parameter file, and it runs the sequencer's own RTL. At typ, in the CI run's model
-bench, it matches the transistors' INL within 0.040 LSB (code 75) at every code from 8 to 255.
+bench, it matches the transistors' INL within 0.024 LSB (code 149) at every code from 8 to 255.
 
 | model figure (typ, the CI run) | value |
 |---|---|
-| INL, DNL | 0.147, 0.021 LSB (transistors 0.149, 0.039 LSB) |
-| 64 to 192 step, settled to 0.5 LSB | 3.14 us (transistors 5.41 us: the slow tail is not modelled) |
+| INL, DNL | 0.016, 0.017 LSB (transistors 0.017, 0.021 LSB) |
+| 64 to 192 step, settled to 0.5 LSB | 3.49 us (transistors 4.07 us in the step bench) |
 | wake-up at code 255 | 27.5 us (READY sets it) |
-| current in ON, in OFF | 7.90 uA, 2.88 nA |
+| current in ON, in OFF | 7.52 uA, 1.97 nA |
 
 ## Drawn core
 
 buf_in and buf_out are drawn from the kit's PCells by KLayout scripts (doc/layout.md), with zero
-DRC errors and an LVS match in the CI run. buf_in takes 2799 um2 and buf_out 3410 um2. The
+DRC errors and an LVS match in the CI run. buf_in takes 8763 um2 and buf_out 3339 um2. The
 extraction gives no n-well junction, so the input wells' junction (42 and 62 fF) is carried in
 `spice/buffer.sp` as an estimate.
 

@@ -331,6 +331,14 @@ Each: symptom, cause, fix. Runs on the schematic, `signoff sim` at one corner.
   29.6 min. The benches now fill the eight cores to the end, so what is left is CPU time, and
   the margin under 30 min is within the spread between runs.
 
+- **CI at 44.7 min with the repaired buffer.** Symptom: `.ci/run` on a clean clone of commit
+  c57e8c8 passed every row in 44.7 min. Cause: the four macro transients (func, wake, iq, ipd)
+  took 1387 to 1559 s a run beside the other benches, against 893 to 1074 s in the run of commit
+  f6a5466, with the larger input stage, the boosted summing stage and the wake bench's 100 us
+  record at the hand-over code; the sequencer's flow bench, with no ngspice in it, also took
+  226 s against 148 s, so part of the difference is the machine or its load, not the circuits.
+  Fix: none yet; `ci_time` stands in signoff/pending.
+
 - **Model bench past 30 minutes.** Symptom: in a whole run with the boosted summing stage the
   model bench had not finished after signoff's 30 minutes: its deck of codes 173 to 255 was
   still running, while the two other decks took 419 and 594 s. Run alone at typ with its
@@ -349,6 +357,14 @@ Each: symptom, cause, fix. Runs on the schematic, `signoff sim` at one corner.
   clamp's release and at READY's rise. Fix in the benches: the bench source's pin
   capacitance, 1 pF on IBIAS, in the four macro decks (wake, func, iq, ipd); with it codes 8,
   178 and 255 ran through at typ. A user's deck can meet the same stop.
+
+- **OFF current per mode below zero.** Symptom: `make plots` at commit c57e8c8 printed -0.5 nA
+  for VDD and VREF in OFF at typ, where the wake record reads 1.86 nA in OFF
+  away from the PD and clock edges. Cause:
+  post/plots.py ends the OFF window 26 clock periods before READY's rise; READY crosses about
+  6 ns after its clock edge, so the window takes in the first nanoseconds of EN's rise, where
+  the supply current swings between -88 and +250 uA. Fix: none yet; doc/plots.md and the
+  datasheet give the mean before EN's edge, read off the record.
 
 ## Sequencer
 - **Gate netlist alone stops at clock edges.** Symptom: benches/seqcheck.sp stopped with

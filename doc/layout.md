@@ -61,7 +61,7 @@ its own.
 ## Wells and extraction
 
 The n-well to substrate junction is in no MOS model, and the kit's Magic extraction does not
-give it either: the extracted buf_in has 0.7 fF from INP to VSS, all of it wiring, for a
+give it either: the extracted buf_in has 8.2 fF from INP to VSS, all of it wiring, for a
 154 um2 well. signoff's lvs refuses the kit's cparasitic in a schematic as an ideal element, so
 the estimated well loads left spice/buf_in.sp (the LVS source). The junction of the two
 input wells now stands in the parent, spice/buffer.sp, which both the schematic and the
@@ -83,14 +83,13 @@ below.
 
 ## Results
 
-From `.ci/run` on a clean clone of commit bdce3b1 on 2026-12-25 (`signoff run signoff/buf_in.toml` and
-`signoff run signoff/buf_out.toml`, extracted, parasitics "c", three corners each). The CI runs of
-commits e98445f and f6a5466 gave the same areas, checks and figures.
+From `.ci/run` on a clean clone of commit c57e8c8 on 2026-12-27 (`signoff run signoff/buf_in.toml`
+and `signoff run signoff/buf_out.toml`, extracted, parasitics "c", three corners each).
 
 | cell | area | DRC | LVS | row | typ | slow | fast |
 |---|---|---|---|---|---|---|---|
-| buf_in | 2799 um2 | 0 errors | match | inwell_vbs >= 0 mV | 79.6 | 47.6 | 122.7 |
-| buf_out | 3410 um2 | 0 errors | match | outswing_cc 1.0 to 1.4 pF | 1.21 | 1.33 | 1.09 |
+| buf_in | 8763 um2 | 0 errors | match | inwell_vbs >= 0 mV | 131.6 | 90.8 | 188.7 |
+| buf_out | 3339 um2 | 0 errors | match | outswing_cc 1.0 to 1.4 pF | 1.21 | 1.33 | 1.09 |
 
 `make layout` reports no LU.b or wide-metal violation on either cell. Every row of
 signoff/nutrad.toml simulates both cells extracted (the README's table, same run). Before the

@@ -21,7 +21,7 @@ the transistors write at one corner (`benches/model_params.py`, function `write_
 | parameter | default | meaning |
 |---|---|---|
 | PARAMS | "nutrad_model.params" | parameter file |
-| N_BIAS, N_SETTLE | 6, 20 | passed to the sequencer |
+| N_BIAS, N_SETTLE | 8, 18 | passed to the sequencer |
 | T_STEP_NS | 10.0 | update step of VOUT (ns) |
 | V_OS | 0.0 | mismatch offset added at VOUT (V) |
 
@@ -85,8 +85,8 @@ The command bench `model` (`benches/model.py`) compares the model with the trans
 
 1. `write_params` makes the parameter file in the run folder.
 2. The connected analog top (`benches/model_top.sp`) runs apart from the block runs, as
-   three transients (codes 8 to 90, 91 to 172 and 173 to 255) side by side with the parameter
-   decks. Each starts in power-down, enables at 2 us, holds its first code until 30 us (60 us
+   four transients (codes 8 to 90, 91 to 172, 173 to 213 and 214 to 255) side by side with the
+   parameter decks. Each starts in power-down, enables at 2 us, holds its first code until 30 us (60 us
    for the decks that start higher) and then steps one code every 2 us, or 4 us where six or
    more bits change (codes 32, 64, ... 224). VOUT at a code is the mean over the last 0.5 us
    of its hold, and the two last 0.5 us windows must agree within 0.05 LSB.
@@ -128,14 +128,11 @@ loading of the tap that shows only in the connected top moves inl_err_lsb.
 
 ## Limits
 
-- The buffer's transfer is static. The slow tail after large steps near the start of the
-  buffer's hand-over (doc/failures.md) is not modelled, and neither are ringing, glitches at
-  code changes, the tree's settling apart from the small step, or a load other than 5 pF
-  and 1 MOhm.
-- One slew rate each way. In the wake-up at code 255 at typ the transistors' rise slows above
-  about 0.5 V: 12 us after PD falls the wake record reads 781 mV and the model 875 mV, and
-  both are within 4 mV of final by 14 us (the model bench's wake record against the CI run's
-  wake bench record, read side by side).
+- The buffer's transfer is static. Ringing, glitches at code changes, the tree's settling
+  apart from the small step, and a load other than 5 pF and 1 MOhm are not modelled.
+- One slew rate each way. In the wake-up at code 255 at typ, 12 us after PD falls, the wake
+  record reads 471 mV and the model 466 mV, and both are within 4 mV of final by 15.5 us (the
+  model bench's wake record against the CI run's wake bench record, read side by side).
 - One exponential for the clamp, while the clamp device is in saturation for the first part
   of the decay.
 - The current in each mode is one number. ON is taken at code 255, where the load draws most,
@@ -144,38 +141,37 @@ loading of the tap that shows only in the connected top moves inl_err_lsb.
 
 ## Results
 
-Every figure below is from the model bench in the CI run of commit f6a5466 (`.ci/run` on a
+Every figure below is from the model bench in the CI run of commit c57e8c8 (`.ci/run` on a
 clean clone, `signoff run signoff/nutrad.toml`), at typ, with buf_in and buf_out extracted and
 rdac, bias and buf_fold as schematics. The transistor side and the parameter decks are that
 netlist; the model's figures are the model's, run from the file those decks wrote. The bench
-took 487 s of wall time there, beside the other benches; the run of commit e98445f gave the
-same figures.
+took 749 s of wall time there, beside the other benches.
 
 | figure | value | from |
 |---|---|---|
-| inl_err_lsb (row model_inl, at most 0.3) | 0.040 LSB at code 75 | model against transistors |
-| inl_lsb, dnl_lsb | 0.147, 0.021 LSB | model |
-| top_inl_lsb, top_dnl_lsb | 0.149, 0.039 LSB | connected top, transient holds |
-| offset_err_mv | 0.27 mV | model less transistors at code 8 |
-| settle_us | 3.14 us | model |
+| inl_err_lsb (row model_inl, at most 0.3) | 0.024 LSB at code 149 | model against transistors |
+| inl_lsb, dnl_lsb | 0.016, 0.017 LSB | model |
+| top_inl_lsb, top_dnl_lsb | 0.017, 0.021 LSB | connected top, transient holds |
+| offset_err_mv | -0.0005 mV | model less transistors at code 8 |
+| settle_us | 3.49 us | model |
 | wake_us | 27.5 us | model (READY sets it) |
-| iq_ua | 7.90 uA | model (the file's ON current at code 255) |
-| ipd_na | 2.88 nA | model (the file's OFF current) |
-| top_cpu_s | 1406 s | ngspice's analysis time of the three transistor decks, beside the other benches (894 and 918 s in two `signoff sim` runs at typ with nothing else running) |
+| iq_ua | 7.52 uA | model (the file's ON current at code 255) |
+| ipd_na | 1.97 nA | model (the file's OFF current) |
+| top_cpu_s | 2301 s | ngspice's analysis time of the four transistor decks, beside the other benches |
 
 The parameter file of that run:
 
 | key | value |
 |---|---|
-| slew_up_v_per_s | 0.194 V/us |
-| slew_down_v_per_s | 0.274 V/us |
-| ugf_hz | 623 kHz |
-| tau_clamp_s | 0.41 us |
-| idd_off_a, idd_bias_a | 2.88 nA, 4.72 uA |
-| idd_settle_a, idd_on_a | 7.85 uA, 7.90 uA |
+| slew_up_v_per_s | 0.187 V/us |
+| slew_down_v_per_s | 0.260 V/us |
+| ugf_hz | 485 kHz |
+| tau_clamp_s | 0.46 us |
+| idd_off_a, idd_bias_a | 1.97 nA, 4.81 uA |
+| idd_settle_a, idd_on_a | 7.63 uA, 7.52 uA |
 
-The model settles faster than the transistors (the step bench reads 5.41 us at typ), because
-the slow tail is not in it. The OFF current, 2.88 nA, is the mean over 0.5 to 2 us of the
-dynamics deck, where the wake record at typ reads 0.6 nA over its own OFF time; we have not
-traced the difference, and the ipd bench's figure at fast is the one the datasheet gives. Only
-typ was run; slow and fast were not.
+The model settles faster than the transistors (the step bench reads 4.07 us at typ); the step
+records were not compared point by point. The OFF current, 1.97 nA, is the mean over 0.5 to 2 us
+of the dynamics deck; the wake record at typ reads 1.86 nA in OFF away from its edges
+(doc/plots.md). The ipd bench's figure at fast is the one the datasheet gives. Only typ was
+run; slow and fast were not.

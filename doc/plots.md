@@ -19,8 +19,8 @@ target.
 
 ## Plots
 
-Every PNG below was made by `make plots` from a clean `build/plots`, with the sources at commit
-7c82d7ae5168, buf_in and buf_out extracted and the other blocks as schematics.
+Every PNG below was made by `make plots` from a clean `build/plots` on 2026-12-27, with the
+sources at commit c57e8c8de4a5, buf_in and buf_out extracted and the other blocks as schematics.
 
 | PNG | bench | corners | content |
 |---|---|---|---|
@@ -35,28 +35,34 @@ Wall time of each run, with up to three ngspice running:
 
 | run | wall time |
 |---|---|
-| wake at typ | 496 s |
-| linearity at typ, slow, fast | 51, 81, 45 s |
-| loop at typ, slow, fast | 20, 118, 18 s |
-| step at typ, slow, fast | 22, 26, 21 s |
-| noise at typ | 21 s |
-| whole target | 747 s |
+| wake at typ | 771 s |
+| linearity at typ, slow, fast | 102, 142, 62 s |
+| loop at typ, slow, fast | 58, 287, 36 s |
+| step at typ, slow, fast | 40, 42, 24 s |
+| noise at typ | 31 s |
+| whole target | 1298 s |
 
 ## Current per mode
 
 The wake record holds the currents of the VDD, VREF and DVDD sources beside VOUT, READY and PD.
 Adding them changed no figure of the wake bench at typ (every printed figure equal to nine
 digits), and the first four columns of each record came out identical with and without them.
-READY's rise is read off the record. BIAS and SETTLE start 26 and 20 CLK periods before it,
+READY's rise is read off the record. BIAS and SETTLE start 26 and 18 CLK periods before it,
 because the sequencer moves only on rising CLK edges. The means are time-weighted over each
 mode, at typ:
 
 | mode | VDD + VREF, code 255 | VDD + VREF, code 8 | DVDD, code 255 |
 |---|---|---|---|
-| OFF | 0.6 nA | 0.6 nA | 610 nA |
-| BIAS | 3.14 uA | 3.11 uA | 742 nA |
-| SETTLE | 7.87 uA | 5.47 uA | 718 nA |
-| ON | 7.90 uA | 5.46 uA | 40.6 nA |
+| OFF | -0.5 nA (see below) | -0.5 nA | 611 nA |
+| BIAS | 3.10 uA | 3.11 uA | 726 nA |
+| SETTLE | 7.58 uA | 5.27 uA | 708 nA |
+| ON | 7.52 uA | 5.25 uA | 39.0 nA |
+
+The OFF figure is not the power-down current. READY rises about 6 ns after its clock edge, so
+the OFF window, which ends 26 periods earlier, takes in the first nanoseconds of EN's rise,
+where the supply current swings between -88 and +250 uA. Read off the same record at code
+255, the mean from its start to 1.5 us after PD falls, before EN's edge, is 1.86 nA
+(doc/failures.md).
 
 The DVDD current is that of the sequencer with the bench clock running. The bench clock stops
 after 30 periods, early in ON, so the ON figure is mostly leakage.
@@ -71,17 +77,19 @@ is included. The bench does not set KLU, because ngspice refuses a noise analysi
 
 | figure | value | unit |
 |---|---|---|
-| vn_nv_rthz_1k (output density at 1 kHz) | 1143 | nV/rtHz |
-| vn_nv_rthz_10k | 508 | nV/rtHz |
-| vn_nv_rthz_100k | 407 | nV/rtHz |
-| vn_uv_rms (output, integrated 10 Hz to 1 MHz) | 375 | uV rms |
-| tap_nv_rthz_100k (at the buffer's input) | 80.7 | nV/rtHz |
+| vn_nv_rthz_1k (output density at 1 kHz) | 1299 | nV/rtHz |
+| vn_nv_rthz_10k | 544 | nV/rtHz |
+| vn_nv_rthz_100k | 391 | nV/rtHz |
+| vn_uv_rms (output, integrated 10 Hz to 1 MHz) | 331 | uV rms |
+| tap_nv_rthz_100k (at the buffer's input) | 82.4 | nV/rtHz |
 | tap_4ktr_nv_rthz_100k (sqrt(4kT Re Z) of the tap) | 77.1 | nV/rtHz |
-| tap_thermal_ratio | 1.046 | |
+| tap_thermal_ratio | 1.068 | |
 | rtap_kohm (Re Z of the tap at 10 Hz) | 359 | kOhm |
 
-375 uV rms is 0.096 LSB. The buffer sets the output noise. A one-off run of the same deck with
-a noise summary at every point (outside `make plots`) split the output density by block:
+331 uV rms is 0.085 LSB. The buffer sets the output noise. A one-off run of the same deck with
+a noise summary at every point (outside `make plots`), on the circuit before the input stage's
+and the summing stage's repairs, split the output density by block as below; it was not run
+again on the current circuit:
 
 | source | 1 kHz | 100 kHz |
 |---|---|---|
@@ -97,6 +105,6 @@ The fold's devices are flicker-dominated below about 10 kHz.
 We checked that the kit's rhigh resistors make thermal noise before trusting the figure. At
 code 128 the tap sees 64 units of 3.9 kOhm in parallel halves, and 4kTR of 250 kOhm at 27 C is
 64 nV/rtHz, against the 63 nV/rtHz of the string's units at the output at 100 kHz in the
-one-off run. In the bench itself, the tap's `.noise` density at 100 kHz is 1.046 times
+one-off run. In the bench itself, the tap's `.noise` density at 100 kHz is 1.068 times
 sqrt(4kT Re Z) of the tap (`tap_thermal_ratio`), where Re Z includes the tree's switches. The
 rhigh units also carry flicker noise, which raises the tap to 144 nV/rtHz at 10 Hz.

@@ -126,23 +126,21 @@ state and counter flop already holds the value its D input asks for, because syn
 0, so only sync1 can go metastable and the EN flop re-times it. The time from PD rising to OFF
 is the seq_off row, measured on the gate netlist in ngspice.
 
-The figures below come from `signoff sim signoff/nutrad.toml flow --corner typ` at commit
-25744a6, which took 77 s of wall time (detailed routing 21 s). `make flow` at the same commit
-gave the same figures, and `make flow-png` drew `doc/seq_layout.png` from its GDS.
+The figures below come from the flow bench in the CI run of commit c57e8c8 (`.ci/run` on a
+clean clone), which took 226 s of wall time there beside the other benches. `make flow` at the
+same commit gave the same figures, and `make flow-png` drew `doc/seq_layout.png` from its GDS.
 
 | figure | slow | fast | row |
 |---|---|---|---|
-| setup slack (ns) | 98.603 | 99.420 | flow_setup, >= 0, met |
-| hold slack (ns) | 0.469 | 0.196 | flow_hold, >= 0, met |
+| setup slack (ns) | 98.594 | 99.415 | flow_setup, >= 0, met |
+| hold slack (ns) | 0.478 | 0.199 | flow_hold, >= 0, met |
 | detailed-routing violations | 0 | | flow_drc, = 0, met |
 
-The CI runs of commits e98445f and f6a5466 gave the same three figures (flow bench, 144 and
-148 s beside the other benches).
-
 The worst setup path is CLAMP's output, from its flop through the inverter and the output
-buffer into 100 fF. The worst hold path runs from sync1 to the EN flop. The block holds 71
-cells (9 flops, 3 clock buffers) on a die of 97.5 um x 97.5 um with a core of 61 um x 61 um,
-and the stock ring around the core takes most of that area.
+buffer into 100 fF. The worst hold path, at the fast corner, runs from a counter flop (cnt[2])
+back to its own input. The block holds 72 cells (9 flops, 3 clock buffers) on a die of
+97.5 um x 97.5 um with a core of 61 um x 61 um, and the stock ring around the core takes most
+of that area.
 
 ![Routed sequencer](seq_layout.png)
 
@@ -184,6 +182,6 @@ until the first clock edge.
 Planted fault `one_flop_synchroniser` (tests/faults) cuts the synchroniser to one flop, so EN
 rises one edge early, and seq_bench must fail.
 
-In the CI runs of commits e98445f and f6a5466 the self-checking bench made 2079 checks with no failure, the
+In the CI run of commit c57e8c8 the self-checking bench made 2081 checks with no failure, the
 reset test saw no unknown output bit, and the planted fault made 39 checks fail. The seq bench
-took 102 and 101 s there, most of it in the block runs for the model's parameters.
+took 158 s there, most of it in the block runs for the model's parameters.
