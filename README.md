@@ -118,8 +118,9 @@ and 1.08 V (doc/crossings.md).
 
 `.ci/run` took 44.7 min on 8 cores (2683 s, nothing else running), against an aim of 30 min
 (`ci_time` in `signoff/pending`); `signoff run signoff/nutrad.toml` took 44.3 min of it, its
-faults 72 s. The CI run of commit f6a5466 took 29.6 min; every bench took longer here, the
-sequencer's flow bench, with no ngspice in it, 226 s against 148 s. Time per run of each bench
+faults 72 s. The CI run of commit f6a5466 took 29.6 min; each bench's summed run time is
+larger here (step_ho's only just, 116 against 115 s), and the sequencer's flow bench, with no
+ngspice in it, took 226 s against 148 s. Time per run of each bench
 in that run, as wall time from its deck to its last output while the benches shared the eight
 cores (a wake run is three ngspice side by side, one a code; a model run up to seven):
 

@@ -359,12 +359,11 @@ Each: symptom, cause, fix. Runs on the schematic, `signoff sim` at one corner.
   178 and 255 ran through at typ. A user's deck can meet the same stop.
 
 - **OFF current per mode below zero.** Symptom: `make plots` at commit c57e8c8 printed -0.5 nA
-  for VDD and VREF in OFF at typ, where the wake record reads 1.86 nA in OFF
-  away from the PD and clock edges. Cause:
-  post/plots.py ends the OFF window 26 clock periods before READY's rise; READY crosses about
-  6 ns after its clock edge, so the window takes in the first nanoseconds of EN's rise, where
-  the supply current swings between -88 and +250 uA. Fix: none yet; doc/plots.md and the
-  datasheet give the mean before EN's edge, read off the record.
+  for VDD and VREF in OFF at typ, where the wake record reads 1.86 nA in OFF away from the PD
+  and clock edges. Cause: post/plots.py ends the OFF window 26 clock periods before READY's
+  rise; READY crosses about 6 ns after its clock edge, so the window takes in the first
+  nanoseconds of EN's rise, where the supply current swings between -88 and +250 uA. Fix: none
+  yet; doc/plots.md and the datasheet give the mean before EN's edge, read off the record.
 
 ## Sequencer
 - **Gate netlist alone stops at clock edges.** Symptom: benches/seqcheck.sp stopped with

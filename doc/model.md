@@ -86,10 +86,10 @@ The command bench `model` (`benches/model.py`) compares the model with the trans
 1. `write_params` makes the parameter file in the run folder.
 2. The connected analog top (`benches/model_top.sp`) runs apart from the block runs, as
    four transients (codes 8 to 90, 91 to 172, 173 to 213 and 214 to 255) side by side with the
-   parameter decks. Each starts in power-down, enables at 2 us, holds its first code until 30 us (60 us
-   for the decks that start higher) and then steps one code every 2 us, or 4 us where six or
-   more bits change (codes 32, 64, ... 224). VOUT at a code is the mean over the last 0.5 us
-   of its hold, and the two last 0.5 us windows must agree within 0.05 LSB.
+   parameter decks. Each starts in power-down, enables at 2 us, holds its first code until
+   30 us (60 us for the decks that start higher) and then steps one code every 2 us, or 4 us
+   where six or more bits change (codes 32, 64, ... 224). VOUT at a code is the mean over the
+   last 0.5 us of its hold, and the two last 0.5 us windows must agree within 0.05 LSB.
 3. The model runs in Icarus (`model/tb_model_codes.sv`): a wake-up at code 255 from PD
    falling, every code from 8 to 255 held 5 us (20 us for the first), and the step from
    64 to 192.
